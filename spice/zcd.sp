@@ -1,0 +1,8 @@
+* Zero-current-detect comparator, analog top
+.subckt zcd vdd vss inp inn iref out test_mode ring_mode ring
+XBIAS vdd vss iref pbias bias_bank
+XSW vdd vss inp inn tap_high out test_mode ring_mode pbias iref inp_core inn_core ring input_switch
+XLAD vdd vss pbias test_mode tap_high test_ladder
+XCMP vdd vss inp_core inn_core pbias out comparator
+CWO out vss 5f
+.ends zcd

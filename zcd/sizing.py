@@ -1,0 +1,577 @@
+import argparse
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+# Equations of the step response and slew limit follow P. E. Allen, "Lecture 31 - Open-Loop
+# Comparators", CMOS Analog Circuit Design course notes (sections "Linear Step Response of the
+# Two-Stage Comparator", "Propagation Delay Time (Non-Slew)" and "Propagation Delay Time of a
+# Slewing, Two-Stage, Open-Loop Comparator"), restarted from the clipped level of out1.
+
+VDD = 1.8
+WIRE_OUT1 = 3e-15
+WIRE_OUT2 = 2e-15
+LOAD = 50e-15
+FINGER_MAX_UM = 5.0
+
+# Kit threshold matching constants in mV um, used when a table does not carry its own
+AVT_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
+
+
+# TABLE READER
+
+class Table:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.flavour = self.path.stem
+        self.avt_mv_um = AVT_MV_UM.get(self.flavour)
+        lines = self.path.read_text().splitlines()
+        if not lines or not lines[0].startswith("#"):
+            raise ValueError(f"{path}: missing the generated-file comment")
+        body = []
+        for line in lines:
+            if line.startswith("# avt_mv_um"):
+                self.avt_mv_um = float(line.split("=")[1])
+            elif line.strip() and not line.startswith("#"):
+                body.append(line)
+        if len(body) < 2:
+            raise ValueError(f"{path}: no data rows")
+        self.columns = body[0].split(",")
+        data = np.array([[float(x) for x in row.split(",")] for row in body[1:]])
+        if data.shape[1] != len(self.columns):
+            raise ValueError(f"{path}: ragged rows")
+        lengths = data[:, 0]
+        self.curves = {}
+        for length in np.unique(lengths):
+            curve = data[lengths == length]
+            curve = curve[np.argsort(curve[:, 1])]
+            self.curves[round(float(length), 4)] = {name: curve[:, i] for i, name in enumerate(self.columns)}
+
+    @property
+    def lengths(self):
+        return sorted(self.curves)
+
+    def curve(self, length):
+        key = round(float(length), 4)
+        if key not in self.curves:
+            raise KeyError(f"{self.flavour}: L = {length} um is not in the table")
+        return self.curves[key]
+
+    def _point(self, curve, abscissa, target, what):
+        if not abscissa[0] <= target <= abscissa[-1]:
+            raise ValueError(f"{self.flavour}: {what} = {target:g} is outside the table")
+        point = {}
+        for name, values in curve.items():
+            if name == "id_w":
+                point[name] = float(np.exp(np.interp(target, abscissa, np.log(values))))
+            else:
+                point[name] = float(np.interp(target, abscissa, values))
+        return point
+
+    def at_vgs(self, length, vgs):
+        curve = self.curve(length)
+        return self._point(curve, curve["vgs"], vgs, "vgs")
+
+    def at_density(self, length, id_w):
+        curve = self.curve(length)
+        return self._point(curve, np.log(curve["id_w"]), math.log(id_w), "log id_w")
+
+    def at_overdrive(self, length, overdrive):
+        curve = self.curve(length)
+        return self._point(curve, curve["vgs"] - curve["vth"], overdrive, "overdrive")
+
+    def at_gm_id(self, length, gm_id):
+        curve = self.curve(length)
+        peak = int(np.argmax(curve["gm_id"]))
+        falling = {name: values[peak:][::-1] for name, values in curve.items()}
+        return self._point(falling, falling["gm_id"], gm_id, "gm/ID")
+
+    def gm_id_max(self, length):
+        return float(np.max(self.curve(length)["gm_id"]))
+
+
+def read_tables(directory):
+    directory = Path(directory)
+    return {flavour: Table(directory / f"{flavour}.csv") for flavour in AVT_MV_UM}
+
+
+# DEVICES
+
+def fingers(width):
+    count = math.ceil(width / FINGER_MAX_UM - 1e-9)
+    return 1 if count <= 1 else count + count % 2
+
+
+@dataclass
+class Device:
+    name: str
+    flavour: str
+    width: float  # um
+    length: float  # um
+    current: float  # A
+    point: dict = field(repr=False)
+
+    @property
+    def ratio(self):
+        return self.width / self.length
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+    @property
+    def gm_id(self):
+        return self.point["gm_id"]
+
+    @property
+    def gm(self):
+        return self.gm_id * self.current
+
+    @property
+    def gds(self):
+        return self.gm / self.point["gm_gds"]
+
+    @property
+    def vgs(self):
+        return self.point["vgs"]
+
+    @property
+    def overdrive(self):
+        return self.point["vgs"] - self.point["vth"]
+
+    @property
+    def vdsat(self):
+        return self.point["vdsat"]
+
+    @property
+    def cgg(self):
+        return self.point["cgg_w"] * self.width
+
+    @property
+    def cgd(self):
+        return self.point["cgd_w"] * self.width
+
+    @property
+    def cdb(self):
+        # Drain strips are shared between finger pairs, so a multi-finger device has about
+        # half the drain junction of the single-finger table device.
+        nf = fingers(self.width)
+        return self.point["cdb_w"] * self.width * (1 if nf == 1 else 0.5)
+
+
+def at_density(name, table, width, length, current):
+    return Device(name, table.flavour, width, length, current, table.at_density(length, current / width))
+
+
+def ceil_width(width):
+    return math.ceil(width * 100 - 1e-6) / 100
+
+
+def at_overdrive(name, table, length, current, overdrive):
+    """Narrowest width on a 10 nm step whose overdrive does not exceed the target."""
+    width = ceil_width(current / table.at_overdrive(length, overdrive)["id_w"])
+    return at_density(name, table, width, length, current)
+
+
+def inversion_coefficient(gm_id, gm_id_max):
+    """EKV inversion coefficient from gm/ID, with n U_T taken from the weak-inversion plateau."""
+    x = 2 * gm_id_max / gm_id
+    return ((x - 1) ** 2 - 1) / 4
+
+
+def pair_sigma_mv(avt_mv_um, area_um2):
+    return avt_mv_um * math.sqrt(2 / area_um2)
+
+
+# TARGETS
+
+@dataclass
+class Targets:
+    tail: float = 40e-6
+    stage2: float = 12e-6
+    reference: float = 10e-6
+    pair_length: float = 0.5
+    pair_ratio: float = 95.0
+    pair_area: float = 25.0
+    mirror_area: float = 6.0
+    mirror_overdrive: float = 0.15
+    source_length: float = 1.0
+    source_overdrive: float = 0.15  # 0.2 V limit at ss_cold, so 50 mV kept back
+    bias_overdrive: float = 0.12
+    gain1_db: float = 34.0
+    gain2_db: float = 32.0
+    gain_db: float = 60.0
+    offset_budget_mv: float = 7.5
+    systematic_mv: float = 1.0
+    gain_budget_db: float = 66.0
+    cout1_budget: float = 50e-15
+    delay10_budget: float = 12.5e-9
+    delay100_budget: float = 3.5e-9
+    input_lag: float = 0.7e-9
+    wiring_delay: float = 1e-9
+    minimum_length: float = 0.5
+
+
+# SIZING
+
+def size_mirror(table, targets, current):
+    """Shortest L at which the mirror, held at its overdrive limit, still has the matching
+    area. The limit gives the lowest gm3 and so the least offset for the area, and the
+    shortest such L keeps M6, which copies the area of M4, small on out1."""
+    candidates = [length for length in table.lengths if length >= targets.minimum_length]
+    for length in candidates:
+        device = at_overdrive("M3/M4", table, length, current, targets.mirror_overdrive)
+        if device.area >= targets.mirror_area:
+            return device
+    length = candidates[-1]
+    return at_density("M3/M4", table, ceil_width(targets.mirror_area / length), length, current)
+
+
+def size(tables, targets=None):
+    targets = targets or Targets()
+    nfet, pfet = tables["nfet_01v8"], tables["pfet_01v8"]
+    branch = targets.tail / 2
+    devices = {}
+
+    # input pair
+    length = targets.pair_length
+    width = ceil_width(max(targets.pair_ratio * length, targets.pair_area / length))
+    devices["M1/M2"] = at_density("M1/M2", pfet, width, length, branch)
+
+    # mirror load and stage 2 pull-down at its density
+    mirror = size_mirror(nfet, targets, branch)
+    devices["M3/M4"] = mirror
+    width6 = round(targets.stage2 / branch * mirror.ratio * mirror.length, 3)
+    devices["M6"] = at_density("M6", nfet, width6, mirror.length, targets.stage2)
+
+    # PMOS sources
+    devices["M5"] = at_overdrive("M5", pfet, targets.source_length, targets.tail, targets.source_overdrive)
+    devices["M7"] = at_overdrive("M7", pfet, targets.source_length, targets.stage2, targets.source_overdrive)
+
+    # bias bank
+    devices["MP diode"] = at_overdrive("MP diode", pfet, targets.source_length, targets.reference, targets.source_overdrive)
+    devices["MN diode"] = at_overdrive("MN diode", nfet, targets.source_length, targets.reference, targets.bias_overdrive)
+    devices["MN leg"] = at_overdrive("MN leg", nfet, targets.source_length, targets.reference, targets.bias_overdrive)
+
+    # output inverter
+    devices["MN inv"] = Device("MN inv", "nfet_01v8", 0.42, 0.15, 0.0, nfet.at_vgs(0.15, VDD))
+    devices["MP inv"] = Device("MP inv", "pfet_01v8", 0.42, 0.15, 0.0, pfet.at_vgs(0.15, VDD))
+    return Design(devices, targets, tables)
+
+
+# DELAY EQUATIONS
+
+def stage1_time(swing, a1_overdrive, tau1, sr1):
+    """out1 from its clipped level to balance, heading for balance + A1 Vod with pole tau1,
+    its slope held to SR1."""
+    if swing <= 0:
+        return 0.0
+    if a1_overdrive <= 0:
+        return math.inf
+    slewed = swing + a1_overdrive - sr1 * tau1
+    if slewed <= 0:
+        return tau1 * math.log(1 + swing / a1_overdrive)
+    if slewed >= swing:
+        return swing / sr1
+    return slewed / sr1 + tau1 * math.log(sr1 * tau1 / a1_overdrive)
+
+
+def stage2_time(c_out2, gm6, slope1, current_limit, swing=VDD / 2):
+    """out2 from its rail to mid-supply while out1 ramps through balance at slope1. The
+    stage-2 pole is far slower than the transition, so out2 integrates gm6 slope1 t into
+    C_out2 until the current reaches its limit."""
+    if slope1 <= 0:
+        return math.inf
+    linear = math.sqrt(2 * c_out2 * swing / (gm6 * slope1))
+    knee = current_limit / (gm6 * slope1)
+    if linear <= knee:
+        return linear
+    covered = current_limit * knee / (2 * c_out2)
+    return knee + (swing - covered) * c_out2 / current_limit
+
+
+def inverter_time(c_load, current):
+    return 0.69 * (0.75 * VDD / current) * c_load
+
+
+@dataclass
+class Edge:
+    name: str
+    out1_start: float
+    swing1: float
+    c_out1: dict
+    out2_current: float
+    out2_current_name: str
+    inverter_current: float
+    inverter_name: str
+
+
+class Design:
+    def __init__(self, devices, targets, tables):
+        self.devices = devices
+        self.targets = targets
+        self.tables = tables
+        pair, mirror = devices["M1/M2"], devices["M3/M4"]
+        m6, m7 = devices["M6"], devices["M7"]
+        nfet, pfet = tables["nfet_01v8"], tables["pfet_01v8"]
+
+        # gains
+        self.gds1 = pair.gds + mirror.gds
+        self.a1 = pair.gm / self.gds1
+        self.gds2 = m6.gds + m7.gds
+        self.a2 = m6.gm / self.gds2
+
+        # out1 levels with the inputs at 0 V. High clip: M2 takes the whole tail, so out1 rises
+        # to the pair's source. Low clip: M4 pulls out1 to vss.
+        self.balance = mirror.vgs
+        self.source = pair.vgs
+        self.out1_high = pfet.at_density(pair.length, self.targets.tail / pair.width)["vgs"]
+        self.out1_low = 0.0
+
+        # out2 load
+        inverter_gate = sum(
+            tables[d.flavour].at_vgs(0.15, VDD / 2)["cgg_w"] * d.width
+            for d in (devices["MN inv"], devices["MP inv"])
+        )
+        self.c_out2 = {
+            "Cgg inv": inverter_gate,
+            "Cdb6": m6.cdb,
+            "Cdb7": m7.cdb,
+            "Cgd6": m6.cgd,
+            "Cgd7": m7.cgd,
+            "wire": WIRE_OUT2,
+        }
+        self.c_load = LOAD + devices["MN inv"].cdb + devices["MP inv"].cdb + WIRE_OUT2
+        on_n = devices["MN inv"].point["id_w"] * devices["MN inv"].width
+        on_p = devices["MP inv"].point["id_w"] * devices["MP inv"].width
+        self.m6_peak = nfet.at_vgs(m6.length, self.out1_high)["id_w"] * m6.width
+
+        # edges, named by out: out rising needs out1 rising, out2 falling, inverter pull-up
+        rising = self.balance - self.out1_low
+        falling = self.out1_high - self.balance
+        self.edges = [
+            Edge("out rising", self.out1_low, rising, self._c_out1(rising),
+                 self.m6_peak - self.targets.stage2, "I6,max - I7", on_p, "I_Dsat,p"),
+            Edge("out falling", self.out1_high, falling, self._c_out1(falling),
+                 self.targets.stage2, "I7", on_n, "I_Dsat,n"),
+        ]
+
+    def _c_out1(self, swing1):
+        pair, mirror, m6 = self.devices["M1/M2"], self.devices["M3/M4"], self.devices["M6"]
+        return {
+            "Cgs6 + Cgb6": m6.cgg - m6.cgd,
+            "Cgd6 (1 + V_DD/dV1)": m6.cgd * (1 + VDD / swing1),
+            "Cdb2": pair.cdb,
+            "Cdb4": mirror.cdb,
+            "Cgd2": pair.cgd,
+            "Cgd4": mirror.cgd,
+            "wire": WIRE_OUT1,
+        }
+
+    def tau1(self, edge):
+        return sum(edge.c_out1.values()) / self.gds1
+
+    def sr1(self, edge):
+        return self.targets.tail / sum(edge.c_out1.values())
+
+    def delay(self, edge, overdrive):
+        c_out1 = sum(edge.c_out1.values())
+        tau1 = c_out1 / self.gds1
+        sr1 = self.targets.tail / c_out1
+        t1 = stage1_time(edge.swing1, self.a1 * overdrive, tau1, sr1)
+        slope1 = min(self.a1 * overdrive / tau1, sr1)
+        t2 = stage2_time(sum(self.c_out2.values()), self.devices["M6"].gm, slope1, edge.out2_current)
+        t3 = inverter_time(self.c_load, edge.inverter_current)
+        return {"t1": t1, "s1": slope1, "t2": t2, "t_inv": t3, "t_d": t1 + t2 + t3}
+
+    def slew_delay(self, edge):
+        c_out1 = sum(edge.c_out1.values())
+        c_out2 = sum(self.c_out2.values())
+        t1 = c_out1 * edge.swing1 / self.targets.tail
+        t2 = c_out2 * (VDD / 2) / edge.out2_current
+        t3 = inverter_time(self.c_load, edge.inverter_current)
+        return {"t1": t1, "t2": t2, "t_inv": t3, "t_s": t1 + t2 + t3}
+
+    def offset_sigma(self):
+        pair, mirror = self.devices["M1/M2"], self.devices["M3/M4"]
+        sigma_pair = pair_sigma_mv(self.tables["pfet_01v8"].avt_mv_um, pair.area)
+        sigma_mirror = pair_sigma_mv(self.tables["nfet_01v8"].avt_mv_um, mirror.area) * mirror.gm / pair.gm
+        return sigma_pair, sigma_mirror, math.hypot(sigma_pair, sigma_mirror)
+
+
+# REPORT
+
+def db(value):
+    return 20 * math.log10(value)
+
+
+def report(design):
+    t = design.targets
+    d = design.devices
+    lines = ["# Generated by zcd/sizing.py from the gm/ID tables. Do not edit by hand.", ""]
+
+    lines.append("DEVICES (tt, 27 C, |V_DS| = 0.9 V in the tables)")
+    lines.append(f"{'device':<10}{'type':<11}{'W um':>7}{'L um':>6}{'nf':>4}{'W/L':>7}{'ID uA':>7}"
+                 f"{'gm/ID':>7}{'gm uS':>8}{'gds uS':>8}{'Vov V':>7}{'Vdsat V':>8}")
+    for device in d.values():
+        if device.current == 0:
+            continue
+        lines.append(
+            f"{device.name:<10}{device.flavour:<11}{device.width:>7.2f}{device.length:>6.2f}"
+            f"{fingers(device.width):>4}{device.ratio:>7.1f}{device.current * 1e6:>7.1f}"
+            f"{device.gm_id:>7.2f}{device.gm * 1e6:>8.1f}{device.gds * 1e6:>8.3f}"
+            f"{device.overdrive:>7.3f}{device.vdsat:>8.3f}"
+        )
+    lines.append("output inverter: nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 0.15 um")
+    lines.append("Vdsat = 2/(gm/ID). Vov = V_GS - V_th, magnitudes for the PMOS.")
+    lines.append("")
+
+    pair, mirror, m6 = d["M1/M2"], d["M3/M4"], d["M6"]
+    pfet = design.tables["pfet_01v8"]
+    ic = inversion_coefficient(pair.gm_id, pfet.gm_id_max(pair.length))
+    lines.append("CHECKS")
+    lines.append(f"pair W/L = {pair.ratio:.1f}, W*L = {pair.area:.1f} um2, "
+                 f"IC = {ic:.1f} from gm/ID (EKV, n U_T from the weak-inversion plateau)")
+    lines.append(f"mirror W*L = {mirror.area:.1f} um2, Vov = {mirror.overdrive:.3f} V "
+                 f"(limit {t.mirror_overdrive} V)")
+    ratio6 = m6.ratio / mirror.ratio
+    lines.append(f"(W/L)6 / (W/L)4 = {ratio6:.3f}, I_2/I_4 = {t.stage2 / (t.tail / 2):.3f}")
+    lines.append(f"V_SD2 - V_SDsat2 at balance = {design.source - design.balance - pair.vdsat:.3f} V "
+                 f"(V_S = {design.source:.3f} V, out1 = {design.balance:.3f} V)")
+    lines.append(f"V_SD5 - V_SDsat5 = {VDD - design.source - d['M5'].vdsat:.3f} V")
+    supply = t.tail + t.stage2 + t.reference
+    lines.append(f"supply at vdd, iref not counted = {supply * 1e6:.0f} uA")
+    lines.append("")
+
+    sigma_pair, sigma_mirror, sigma = design.offset_sigma()
+    lines.append("OFFSET (threshold mismatch only)")
+    lines.append(f"sigma pair   = A_VT,p sqrt(2/WL)               = {sigma_pair:.2f} mV")
+    lines.append(f"sigma mirror = A_VT,n sqrt(2/WL) gm3/gm1 ({mirror.gm / pair.gm:.2f}) = {sigma_mirror:.2f} mV")
+    lines.append(f"sigma        = {sigma:.2f} mV, 3 sigma = {3 * sigma:.2f} mV, "
+                 f"with {t.systematic_mv:g} mV systematic {3 * sigma + t.systematic_mv:.2f} mV "
+                 f"(budget {t.offset_budget_mv:g} mV)")
+    lines.append("")
+
+    total = db(design.a1) + db(design.a2)
+    lines.append("GAIN")
+    lines.append(f"A1 = gm1/(gds2 + gds4) = {design.a1:.0f} = {db(design.a1):.1f} dB (target {t.gain1_db:.0f} dB)")
+    lines.append(f"A2 = gm6/(gds6 + gds7) = {design.a2:.0f} = {db(design.a2):.1f} dB (target {t.gain2_db:.0f} dB)")
+    lines.append(f"A1 A2 = {total:.1f} dB (limit {t.gain_db:.0f} dB, budget {t.gain_budget_db:.0f} dB)")
+    lines.append("")
+
+    lines.append("C_OUT1 (fF)")
+    edges = design.edges
+    lines.append(f"{'item':<22}" + "".join(f"{edge.name:>13}" for edge in edges))
+    for item in edges[0].c_out1:
+        lines.append(f"{item:<22}" + "".join(f"{edge.c_out1[item] * 1e15:>13.2f}" for edge in edges))
+    lines.append(f"{'C_out1':<22}" + "".join(f"{sum(e.c_out1.values()) * 1e15:>13.2f}" for e in edges)
+                 + f"   (budget {t.cout1_budget * 1e15:.0f} fF)")
+    lines.append(f"{'dV1 clipped to bal.':<22}" + "".join(f"{e.swing1:>13.3f}" for e in edges) + "   V")
+    lines.append(f"{'tau1 = C_out1/(gds2+gds4)':<22}" + "".join(f"{design.tau1(e) * 1e9:>10.2f} ns" for e in edges))
+    lines.append(f"{'SR1 = I_tail/C_out1':<22}" + "".join(f"{design.sr1(e) * 1e-9:>8.3f} V/ns" for e in edges))
+    lines.append(f"out1 levels: low clip {design.out1_low:.2f} V, balance {design.balance:.3f} V, "
+                 f"high clip {design.out1_high:.3f} V")
+    lines.append("")
+
+    c_out2 = sum(design.c_out2.values())
+    lines.append("C_OUT2 (fF)")
+    lines.append("  ".join(f"{k} {v * 1e15:.2f}" for k, v in design.c_out2.items()) + f"  total {c_out2 * 1e15:.2f}")
+    lines.append(f"tau2 = C_out2/(gds6 + gds7) = {c_out2 / design.gds2 * 1e9:.2f} ns")
+    lines.append(f"C_L = 50 fF + inverter drains + wire = {design.c_load * 1e15:.1f} fF")
+    lines.append("")
+
+    lines.append("DELAY (input lag and wiring excluded)")
+    lines.append("t1    = tau1 ln(1 + dV1/(A1 Vod)), slewing at SR1 while (dV1 + A1 Vod)/tau1 > SR1")
+    lines.append("s1    = min(A1 Vod/tau1, SR1), slope of out1 at balance")
+    lines.append("t2    = sqrt(C_out2 V_DD/(gm6 s1)), slewing once gm6 s1 t reaches the out2 current")
+    lines.append("t_inv = 0.69 (0.75 V_DD/I_Dsat) C_L")
+    lines.append("t_d   = t1 + t2 + t_inv")
+    lines.append("t_s   = C_out1 dV1/I_tail + C_out2 (V_DD/2)/I_out2 + t_inv (slew-limited)")
+    for edge in edges:
+        lines.append(f"{edge.name}: out1 from {edge.out1_start:.3f} V, out2 current {edge.out2_current_name} "
+                     f"= {edge.out2_current * 1e6:.1f} uA, inverter {edge.inverter_name}")
+        for overdrive in (10e-3, 100e-3):
+            r = design.delay(edge, overdrive)
+            lines.append(f"  Vod {overdrive * 1e3:>4.0f} mV: t1 = {r['t1'] * 1e9:.2f} ns, "
+                         f"s1 = {r['s1'] * 1e-9:.3f} V/ns, t2 = {r['t2'] * 1e9:.2f} ns, "
+                         f"t_inv = {r['t_inv'] * 1e9:.2f} ns, t_d = {r['t_d'] * 1e9:.2f} ns")
+        s = design.slew_delay(edge)
+        lines.append(f"  slew-limited: t_s = {s['t1'] * 1e9:.2f} + {s['t2'] * 1e9:.2f} + "
+                     f"{s['t_inv'] * 1e9:.2f} = {s['t_s'] * 1e9:.2f} ns")
+    worst10 = worst_delay(design, 10e-3)
+    worst100 = worst_delay(design, 100e-3)
+    lines.append(f"worse edge: t_d(10 mV) = {worst10 * 1e9:.2f} ns, t_d(100 mV) = {worst100 * 1e9:.2f} ns at tt")
+    lines.append("")
+
+    lines.append("TARGETS")
+    for text in findings(design):
+        lines.append(text)
+    return "\n".join(lines) + "\n"
+
+
+def findings(design):
+    t = design.targets
+    d = design.devices
+    pair, mirror = d["M1/M2"], d["M3/M4"]
+    checks = [
+        ("pair W/L 90 to 100", 90 <= pair.ratio <= 100 + 1e-9),
+        ("pair W*L >= 25 um2", pair.area >= t.pair_area - 1e-9),
+        ("mirror W*L >= 6 um2", mirror.area >= t.mirror_area - 1e-9),
+        ("mirror Vov <= 0.15 V", mirror.overdrive <= t.mirror_overdrive),
+        ("M5 Vov <= 0.2 V", d["M5"].overdrive <= 0.2),
+        ("M7 Vov <= 0.2 V", d["M7"].overdrive <= 0.2),
+        (f"A1 >= {t.gain1_db:.0f} dB", db(design.a1) >= t.gain1_db),
+        (f"A2 >= {t.gain2_db:.0f} dB", db(design.a2) >= t.gain2_db),
+        (f"A1 A2 >= {t.gain_budget_db:.0f} dB budget", db(design.a1 * design.a2) >= t.gain_budget_db),
+        (f"3 sigma + {t.systematic_mv:g} mV <= {t.offset_budget_mv:g} mV budget",
+         3 * design.offset_sigma()[2] + t.systematic_mv <= t.offset_budget_mv),
+        (f"C_out1 <= {t.cout1_budget * 1e15:.0f} fF, both edges",
+         all(sum(e.c_out1.values()) <= t.cout1_budget for e in design.edges)),
+    ]
+    lines = [f"{'met' if ok else 'NOT MET':<8}{name}" for name, ok in checks]
+
+    extra = t.input_lag + t.wiring_delay
+    for overdrive, budget in ((10e-3, t.delay10_budget), (100e-3, t.delay100_budget)):
+        delay = worst_delay(design, overdrive) + extra
+        lines.append(f"{'met' if delay <= budget else 'NOT MET':<8}t_d({overdrive * 1e3:.0f} mV) + input lag + wiring "
+                     f"= {delay * 1e9:.2f} ns <= {budget * 1e9:g} ns budget, at tt only")
+
+    # Longer mirrors trade C_out1 for offset; print the next step so the choice can be judged.
+    if 3 * design.offset_sigma()[2] + t.systematic_mv > t.offset_budget_mv:
+        mirror = d["M3/M4"]
+        longer = [length for length in design.tables["nfet_01v8"].lengths if length > mirror.length]
+        if longer:
+            other = size(design.tables, replace(t, minimum_length=longer[0]))
+            lines.append(
+                f"With M3/M4 at L = {longer[0]:g} um the offset would be "
+                f"{3 * other.offset_sigma()[2] + t.systematic_mv:.2f} mV, but C_out1 would be "
+                f"{max(sum(e.c_out1.values()) for e in other.edges) * 1e15:.1f} fF and t_d(10 mV) "
+                f"{worst_delay(other, 10e-3) * 1e9:.2f} ns. We keep L = {mirror.length:g} um because "
+                f"the offset limit is 10 mV and the delay has less margin."
+            )
+
+    lines.append("Figures are at tt from tables at |V_DS| = 0.9 V. Slow corners, the real V_DS of")
+    lines.append("M2 and M4 and extraction will lower the gains and lengthen the delays.")
+    return lines
+
+
+def worst_delay(design, overdrive):
+    return max(design.delay(edge, overdrive)["t_d"] for edge in design.edges)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zcd.sizing")
+    parser.add_argument("--tables", default="tables", type=Path)
+    parser.add_argument("--i2", default=12.0, type=float, help="stage 2 current in uA")
+    args = parser.parse_args(argv)
+
+    design = size(read_tables(args.tables), Targets(stage2=args.i2 * 1e-6))
+    text = report(design)
+    (args.tables / "sizing.txt").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    main()
