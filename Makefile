@@ -6,7 +6,7 @@ CONFIG := signoff/zcd.toml
 RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_osc_counter.sv
 VVP := build/rtl/zcd_test.vvp
 
-.PHONY: all rtl tables setup function test pytest signoff clean
+.PHONY: all rtl tables setup function test pytest signoff clean logic-bench
 
 all: rtl
 
@@ -33,12 +33,27 @@ function: rtl
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ is run whole, and the open items are printed either way
 signoff: rtl
-	$(SIGNOFF) run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# LOGIC BENCH
+TB_VVP := build/tb/zcd_test_tb.vvp
+
+logic-bench: $(TB_VVP)
+	vvp -n $(TB_VVP)
+
+$(TB_VVP): tb/zcd_test_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s zcd_test_tb tb/zcd_test_tb.sv $(RTL)

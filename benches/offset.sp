@@ -23,7 +23,12 @@ XL8 out 0 0 vdd vdd load8 sky130_fd_sc_hd__inv_8
 XLR ring 0 0 vdd vdd load_ring sky130_fd_sc_hd__inv_1
 
 .control
-dc vd -30m 30m 20u
+* COARSE, THEN FINE AROUND THE CROSSING
+dc vd -30m 30m 0.5m
+meas dc coarse when v(out)={vdd/2} rise=1
+let low = coarse - 0.6m
+let high = coarse + 0.6m
+dc vd $&low $&high 5u
 meas dc trip when v(out)={vdd/2} rise=1
 let offset_mv = 1000*trip
 print offset_mv

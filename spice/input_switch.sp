@@ -48,27 +48,39 @@ XMSRN swap_b ring_mode delay_in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 a
 XMSRP swap_b ring_mode_b delay_in vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SWAP DELAY
-* Each out edge releases one MIM ramp, charged by one 5 uA PMOS unit, while the other ramp
-* is reset at once. About 110 fF to the detector's 0.8 V threshold gives about 18 ns. Every
-* ramp starts from ground, so the delay is the same in the loop and in the ring.
+* Each out edge releases one MIM ramp, charged by one 5 uA PMOS unit. About 110 fF to the
+* detector's 0.8 V threshold gives about 18 ns. A ramp runs only while delay_in asks for it
+* and the latch has not yet flipped, and it is reset by the latch output that changes last.
+* A reset taken straight from delay_in raced the latch in ring mode and left the ring
+* parked at the detector's threshold at ff_cold.
 XDIN delay_in_b delay_in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDIP delay_in_b delay_in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* RAMP A, RUNS WHILE DELAY_IN IS HIGH
+* RAMP RELEASE
+XGAN1 go_a_b delay_in go_a vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGAN2 go_a swap_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGAP1 go_a_b delay_in vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGAP2 go_a_b swap_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGBN1 go_b_b delay_in_b go_b vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGBN2 go_b swap vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGBP1 go_b_b delay_in_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGBP2 go_b_b swap vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* RAMP A, RUNS AFTER DELAY_IN RISES
 XRAC ramp_a_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XRAE ramp_a_enable test_mode_b ramp_a_source vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAS ramp_a delay_in_b ramp_a_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAR ramp_a delay_in_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAS ramp_a go_a_b ramp_a_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAR ramp_a go_a_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAK ramp_a test_mode_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCA ramp_a vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+XCA ramp_a vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
 
-* RAMP B, RUNS WHILE DELAY_IN IS LOW
+* RAMP B, RUNS AFTER DELAY_IN FALLS
 XRBC ramp_b_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XRBE ramp_b_enable test_mode_b ramp_b_source vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBS ramp_b delay_in ramp_b_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBR ramp_b delay_in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBS ramp_b go_b_b ramp_b_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRBR ramp_b go_b_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBK ramp_b test_mode_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCB ramp_b vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
+XCB ramp_b vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
 
 * THRESHOLD DETECTORS
 XSAN set_b ramp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -12,10 +12,11 @@ XMCB copy pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=
 XMSW tap_high test_mode_b copy vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LADDER
-* Two 1.41 um legs of about 2 kOhm in parallel give 1 kOhm, so 10 mV at 10 uA. At this
-* width and length the heads are a quarter of each leg and spread less over the res corners.
-XRA tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=6.5
-XRB tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=6.5
+* Two 1.41 um legs of 2 kOhm in parallel give 1 kOhm, so 10 mV at 10 uA. The body is
+* 227 Ohm/um, so at L = 7.6 the heads are about 15% of each leg and spread little over
+* the res corners.
+XRA tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=7.6
+XRB tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=7.6
 
 * WIRE LOAD
 CWT tap_high vss 4f

@@ -167,6 +167,7 @@ module zcd_test_tb;
         #(WatchdogNs);
         failed++;
         $display("FAIL watchdog at %0t", $time);
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end
@@ -242,6 +243,7 @@ module zcd_test_tb;
         check("window always 100 cycles", window_errors == 0);
         check("clock mux switched only under clear", mux_errors == 0);
 
+        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end

@@ -12,7 +12,7 @@ def _write(path, time, columns):
     # Same layout as ngspice's wrdata with wr_singlescale and wr_vecnames
     names = ["time", *columns]
     data = np.column_stack([time, *columns.values()])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + " ".join(f"{name:<16}" for name in names)]
     lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -88,13 +88,19 @@ def test_garbled_table_fails(tmp_path):
 
 # SIZING ARITHMETIC
 
-@pytest.mark.parametrize("stage2", [10e-6, 12e-6, 15e-6])
+@pytest.mark.parametrize("stage2", [10e-6, 15e-6])
 def test_m6_at_m4_density(tables, stage2):
     design = sizing.size(tables, sizing.Targets(stage2=stage2))
     m4, m6 = design.devices["M3/M4"], design.devices["M6"]
     assert m6.length == m4.length
     assert m6.ratio / m4.ratio == pytest.approx(stage2 / 20e-6, rel=2e-3)
     assert m6.vgs == pytest.approx(m4.vgs, abs=2e-3)
+    assert design.devices["M7"].units * 5e-6 == pytest.approx(stage2)
+
+
+def test_stage2_current_in_whole_units(tables):
+    with pytest.raises(ValueError):
+        sizing.size(tables, sizing.Targets(stage2=12e-6))
 
 
 def test_pair_offset_sigma():
@@ -107,8 +113,10 @@ def test_sizes_meet_area_and_overdrive_rules(design):
     assert d["M1/M2"].area >= 25.0 - 1e-9
     assert 90 <= d["M1/M2"].ratio <= 100
     assert d["M3/M4"].area >= 6.0 - 1e-9
-    assert d["M3/M4"].overdrive <= 0.15 + 1e-9
-    assert d["M5"].overdrive <= 0.2 and d["M7"].overdrive <= 0.2
+    assert abs(d["M3/M4"].width - d["M3/M4"].computed) <= 0.5
+    for source in (d["M5"], d["M7"], d["MP diode"], *design.test_sources):
+        assert source.overdrive <= 0.2
+    assert d["MN diode"].overdrive <= 0.15 and d["MN leg"].overdrive <= 0.15
     for name in ("M3/M4", "M6", "M7"):
         assert d[name].length >= 0.5
 

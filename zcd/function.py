@@ -77,7 +77,8 @@ def ramp_decisions(time, vin, out, vdd, start, stop):
 
 def count_windows(time, clk, test_mode, vdd):
     """Loop and ring windows, from the clk edge that raised test_mode."""
-    raised, _ = crossings(time, test_mode, vdd / 2)
+    times, rising = crossings(time, test_mode, vdd / 2)
+    raised = times[rising]
     if not raised.size:
         raise FunctionError("test_mode never rises, so no test sequence ran")
     edges = rising_edges(time, clk, vdd)
@@ -97,8 +98,8 @@ def evaluate(path, vdd):
     out, ring, clk, test_mode = wave["v(out)"], wave["v(ring)"], wave["v(clk)"], wave["v(test_mode)"]
 
     (loop_open, loop_close), (ring_open, ring_close) = count_windows(time, clk, test_mode, vdd)
-    sequence_start, _ = crossings(time, test_mode, vdd / 2)
-    decisions = ramp_decisions(time, vin, out, vdd, time[0], sequence_start[0])
+    times, rising = crossings(time, test_mode, vdd / 2)
+    decisions = ramp_decisions(time, vin, out, vdd, time[0], times[rising][0])
 
     readout = decode_sdo(time, clk, wave["v(sdo)"], wave["v(sdo_valid)"], vdd)
     loop_edges = count_rising_edges(time, out, vdd, loop_open, loop_close)

@@ -1,5 +1,7 @@
 import argparse
 import math
+import re
+import textwrap
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -15,6 +17,10 @@ WIRE_OUT1 = 3e-15
 WIRE_OUT2 = 2e-15
 LOAD = 50e-15
 FINGER_MAX_UM = 5.0
+
+# tt schematic simulations of the drawn netlist, for comparison only
+SIMULATED_TT = {"gain_db": 76.5, "rise10_ns": 8.97, "fall10_ns": 7.54, "delay100_ns": 3.27, "idd_ua": 59.0}
+SIMULATED_SS_HOT_RISE10_NS = 10.8  # ss, 125 C, 1.62 V
 
 # Kit threshold matching constants in mV um, used when a table does not carry its own
 AVT_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
@@ -104,22 +110,33 @@ def fingers(width):
     return 1 if count <= 1 else count + count % 2
 
 
+def whole_microns(width):
+    return max(1.0, math.floor(width + 0.5))
+
+
 @dataclass
 class Device:
     name: str
     flavour: str
-    width: float  # um
+    width: float  # um, of one unit
     length: float  # um
-    current: float  # A
+    current: float  # A, all units together
     point: dict = field(repr=False)
+    fingers: int = 1
+    units: int = 1
+    computed: float = None  # um, exact width of one unit before rounding
+
+    @property
+    def total_width(self):
+        return self.width * self.units
 
     @property
     def ratio(self):
-        return self.width / self.length
+        return self.total_width / self.length
 
     @property
     def area(self):
-        return self.width * self.length
+        return self.total_width * self.length
 
     @property
     def gm_id(self):
@@ -147,32 +164,27 @@ class Device:
 
     @property
     def cgg(self):
-        return self.point["cgg_w"] * self.width
+        return self.point["cgg_w"] * self.total_width
 
     @property
     def cgd(self):
-        return self.point["cgd_w"] * self.width
+        return self.point["cgd_w"] * self.total_width
 
     @property
     def cdb(self):
         # Drain strips are shared between finger pairs, so a multi-finger device has about
         # half the drain junction of the single-finger table device.
-        nf = fingers(self.width)
-        return self.point["cdb_w"] * self.width * (1 if nf == 1 else 0.5)
+        return self.point["cdb_w"] * self.total_width * (1 if self.fingers == 1 else 0.5)
 
 
-def at_density(name, table, width, length, current):
-    return Device(name, table.flavour, width, length, current, table.at_density(length, current / width))
+def at_density(name, table, width, length, current, units=1, computed=None, nf=None):
+    point = table.at_density(length, current / (width * units))
+    nf = fingers(width) if nf is None else nf
+    return Device(name, table.flavour, width, length, current, point, nf, units, computed)
 
 
-def ceil_width(width):
-    return math.ceil(width * 100 - 1e-6) / 100
-
-
-def at_overdrive(name, table, length, current, overdrive):
-    """Narrowest width on a 10 nm step whose overdrive does not exceed the target."""
-    width = ceil_width(current / table.at_overdrive(length, overdrive)["id_w"])
-    return at_density(name, table, width, length, current)
+def exact_width(table, length, current, overdrive):
+    return current / table.at_overdrive(length, overdrive)["id_w"]
 
 
 def inversion_coefficient(gm_id, gm_id_max):
@@ -190,16 +202,19 @@ def pair_sigma_mv(avt_mv_um, area_um2):
 @dataclass
 class Targets:
     tail: float = 40e-6
-    stage2: float = 12e-6
+    stage2: float = 10e-6
     reference: float = 10e-6
+    unit_current: float = 5e-6  # one PMOS source unit
     pair_length: float = 0.5
     pair_ratio: float = 95.0
     pair_area: float = 25.0
     mirror_area: float = 6.0
     mirror_overdrive: float = 0.15
     source_length: float = 1.0
-    source_overdrive: float = 0.15  # 0.2 V limit at ss_cold, so 50 mV kept back
+    source_overdrive: float = 0.12  # low for the tail's headroom at ss_cold
+    source_limit: float = 0.2
     bias_overdrive: float = 0.12
+    bias_limit: float = 0.15
     gain1_db: float = 34.0
     gain2_db: float = 32.0
     gain_db: float = 60.0
@@ -214,19 +229,51 @@ class Targets:
     minimum_length: float = 0.5
 
 
+# PMOS sources outside the comparator, all off in normal mode
+TEST_SOURCES = (("ladder copy", 10e-6), ("swap ramp A", 5e-6), ("swap ramp B", 5e-6))
+
+
 # SIZING
 
+def unit_count(name, current, targets):
+    units = current / targets.unit_current
+    if abs(units - round(units)) > 1e-6 or round(units) < 1:
+        raise ValueError(f"{name}: {current * 1e6:g} uA is not a whole number of "
+                         f"{targets.unit_current * 1e6:g} uA PMOS units")
+    return round(units)
+
+
 def size_mirror(table, targets, current):
-    """Shortest L at which the mirror, held at its overdrive limit, still has the matching
-    area. The limit gives the lowest gm3 and so the least offset for the area, and the
+    """Shortest L at which the mirror, held at its overdrive target, still has the matching
+    area. The target gives the lowest gm3 and so the least offset for the area, and the
     shortest such L keeps M6, which copies the area of M4, small on out1."""
     candidates = [length for length in table.lengths if length >= targets.minimum_length]
     for length in candidates:
-        device = at_overdrive("M3/M4", table, length, current, targets.mirror_overdrive)
-        if device.area >= targets.mirror_area:
-            return device
-    length = candidates[-1]
-    return at_density("M3/M4", table, ceil_width(targets.mirror_area / length), length, current)
+        width = exact_width(table, length, current, targets.mirror_overdrive)
+        if width * length >= targets.mirror_area:
+            break
+    else:
+        length = candidates[-1]
+        width = targets.mirror_area / length
+    drawn = max(whole_microns(width), math.ceil(targets.mirror_area / length - 1e-9))
+    return at_density("M3/M4", table, drawn, length, current, computed=width)
+
+
+def pmos_unit_width(table, targets):
+    return exact_width(table, targets.source_length, targets.unit_current, targets.source_overdrive)
+
+
+def pmos_source(name, table, targets, current):
+    computed = pmos_unit_width(table, targets)
+    units = unit_count(name, current, targets)
+    return at_density(name, table, whole_microns(computed), targets.source_length, current,
+                      units=units, computed=computed, nf=1)
+
+
+def nmos_bias(name, table, targets):
+    computed = exact_width(table, targets.source_length, targets.reference, targets.bias_overdrive)
+    return at_density(name, table, whole_microns(computed), targets.source_length, targets.reference,
+                      computed=computed)
 
 
 def size(tables, targets=None):
@@ -237,28 +284,34 @@ def size(tables, targets=None):
 
     # input pair
     length = targets.pair_length
-    width = ceil_width(max(targets.pair_ratio * length, targets.pair_area / length))
-    devices["M1/M2"] = at_density("M1/M2", pfet, width, length, branch)
+    width = max(targets.pair_ratio * length, targets.pair_area / length)
+    devices["M1/M2"] = at_density("M1/M2", pfet, whole_microns(width), length, branch, computed=width)
 
-    # mirror load and stage 2 pull-down at its density
+    # mirror load
     mirror = size_mirror(nfet, targets, branch)
     devices["M3/M4"] = mirror
-    width6 = round(targets.stage2 / branch * mirror.ratio * mirror.length, 3)
-    devices["M6"] = at_density("M6", nfet, width6, mirror.length, targets.stage2)
+
+    # stage 2 pull-down at the drawn mirror's density, so not on the whole-micron grid
+    scale = targets.stage2 / branch
+    width6 = round(scale * mirror.width, 2)
+    devices["M6"] = at_density("M6", nfet, width6, mirror.length, targets.stage2,
+                               computed=scale * mirror.computed)
 
     # PMOS sources
-    devices["M5"] = at_overdrive("M5", pfet, targets.source_length, targets.tail, targets.source_overdrive)
-    devices["M7"] = at_overdrive("M7", pfet, targets.source_length, targets.stage2, targets.source_overdrive)
+    devices["M5"] = pmos_source("M5", pfet, targets, targets.tail)
+    devices["M7"] = pmos_source("M7", pfet, targets, targets.stage2)
 
     # bias bank
-    devices["MP diode"] = at_overdrive("MP diode", pfet, targets.source_length, targets.reference, targets.source_overdrive)
-    devices["MN diode"] = at_overdrive("MN diode", nfet, targets.source_length, targets.reference, targets.bias_overdrive)
-    devices["MN leg"] = at_overdrive("MN leg", nfet, targets.source_length, targets.reference, targets.bias_overdrive)
+    devices["MP diode"] = pmos_source("MP diode", pfet, targets, targets.reference)
+    devices["MN diode"] = nmos_bias("MN diode", nfet, targets)
+    devices["MN leg"] = nmos_bias("MN leg", nfet, targets)
 
     # output inverter
     devices["MN inv"] = Device("MN inv", "nfet_01v8", 0.42, 0.15, 0.0, nfet.at_vgs(0.15, VDD))
     devices["MP inv"] = Device("MP inv", "pfet_01v8", 0.42, 0.15, 0.0, pfet.at_vgs(0.15, VDD))
-    return Design(devices, targets, tables)
+
+    test_sources = [pmos_source(name, pfet, targets, current) for name, current in TEST_SOURCES]
+    return Design(devices, targets, tables, test_sources)
 
 
 # DELAY EQUATIONS
@@ -309,10 +362,11 @@ class Edge:
 
 
 class Design:
-    def __init__(self, devices, targets, tables):
+    def __init__(self, devices, targets, tables, test_sources=()):
         self.devices = devices
         self.targets = targets
         self.tables = tables
+        self.test_sources = list(test_sources)
         pair, mirror = devices["M1/M2"], devices["M3/M4"]
         m6, m7 = devices["M6"], devices["M7"]
         nfet, pfet = tables["nfet_01v8"], tables["pfet_01v8"]
@@ -346,7 +400,7 @@ class Design:
         self.c_load = LOAD + devices["MN inv"].cdb + devices["MP inv"].cdb + WIRE_OUT2
         on_n = devices["MN inv"].point["id_w"] * devices["MN inv"].width
         on_p = devices["MP inv"].point["id_w"] * devices["MP inv"].width
-        self.m6_peak = nfet.at_vgs(m6.length, self.out1_high)["id_w"] * m6.width
+        self.m6_peak = nfet.at_vgs(m6.length, self.out1_high)["id_w"] * m6.total_width
 
         # edges, named by out: out rising needs out1 rising, out2 falling, inverter pull-up
         rising = self.balance - self.out1_low
@@ -407,26 +461,96 @@ def db(value):
     return 20 * math.log10(value)
 
 
+def rules(design):
+    t = design.targets
+    unit = f"{t.unit_current * 1e6:g} uA units, Vov {t.source_overdrive:g} V"
+    return {
+        "M1/M2": f"W/L {t.pair_ratio:g}, W*L >= {t.pair_area:g} um2",
+        "M3/M4": f"Vov {t.mirror_overdrive:g} V, shortest L with W*L >= {t.mirror_area:g} um2",
+        "M6": "(W/L)4 I_2/I_4, on the drawn M4",
+        "M5": unit,
+        "M7": unit,
+        "MP diode": unit,
+        "MN diode": f"Vov {t.bias_overdrive:g} V",
+        "MN leg": f"Vov {t.bias_overdrive:g} V",
+    }
+
+
+def sizes_table(design):
+    t = design.targets
+    lines = ["SIZES"]
+    lines.append(f"{'device':<10}{'type':<11}{'L um':>6}{'computed W':>12}{'drawn W':>9}{'nf':>4}"
+                 f"{'units':>7}  rule")
+    for name, rule in rules(design).items():
+        device = design.devices[name]
+        lines.append(
+            f"{device.name:<10}{device.flavour:<11}{device.length:>6.2f}{device.computed:>12.2f}"
+            f"{device.width:>9.2f}{device.fingers:>4}{device.units:>7}  {rule}"
+        )
+    lines += [
+        "Widths are of one unit. The computed width is exact, and the drawn width is rounded to the",
+        f"nearest whole micron, never under the matching area. Fingers are at most {FINGER_MAX_UM:g} um wide.",
+        "M6 copies the drawn M4 and is not rounded, because it must keep M4's current density.",
+        f"Every PMOS source is a whole number of one pfet_01v8 unit at {t.unit_current * 1e6:g} uA, drawn as",
+        "separate single-finger devices, so every mirror ratio is a unit count.",
+        "",
+    ]
+    return lines
+
+
+def operating_table(design):
+    lines = ["OPERATING POINTS OF THE DRAWN SIZES (tt, 27 C, |V_DS| = 0.9 V, V_SB = 0 in the tables)"]
+    lines.append(f"{'device':<10}{'W um':>7}{'W/L':>7}{'ID uA':>7}{'gm/ID':>7}{'gm uS':>8}{'gds uS':>8}"
+                 f"{'Vov V':>7}{'Vdsat V':>8}")
+    for device in design.devices.values():
+        if device.current == 0:
+            continue
+        lines.append(
+            f"{device.name:<10}{device.total_width:>7.2f}{device.ratio:>7.1f}{device.current * 1e6:>7.1f}"
+            f"{device.gm_id:>7.2f}{device.gm * 1e6:>8.1f}{device.gds * 1e6:>8.3f}"
+            f"{device.overdrive:>7.3f}{device.vdsat:>8.3f}"
+        )
+    lines += [
+        "W is the total of all units. Vdsat = 2/(gm/ID). Vov = V_GS - V_th, magnitudes for the PMOS.",
+        "output inverter: nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 0.15 um",
+    ]
+    lines += wrap(
+        "The pair's gm/ID and every other M1/M2 figure are read at V_SB = 0, without body effect. "
+        f"Its well is tied to vdd, not to the tail, so in the circuit V_SB is about "
+        f"{VDD - design.source:.1f} V and V_SG1 and the tail are higher."
+    )
+    lines.append("")
+    return lines
+
+
+def units_table(design):
+    t = design.targets
+    d = design.devices
+    unit = d["M5"]
+    lines = [f"PMOS UNIT (pfet_01v8 W = {unit.width:g} um, L = {unit.length:g} um at {t.unit_current * 1e6:g} uA)"]
+    lines.append(f"{'source':<13}{'units':>6}{'ID uA':>7}{'unit Vov V':>12}  limit {t.source_limit:g} V")
+    sources = [d["M5"], d["M7"], d["MP diode"], *design.test_sources]
+    for source in sources:
+        ok = source.overdrive <= t.source_limit
+        lines.append(f"{source.name:<13}{source.units:>6}{source.current * 1e6:>7.1f}"
+                     f"{source.overdrive:>12.3f}  {'met' if ok else 'NOT MET'}")
+    lines.append("The ladder copy and the swap ramps carry current in test mode only.")
+    for name in ("MN diode", "MN leg"):
+        device = d[name]
+        ok = device.overdrive <= t.bias_limit
+        lines.append(f"{name} Vov = {device.overdrive:.3f} V at {device.current * 1e6:g} uA, "
+                     f"limit {t.bias_limit:g} V, {'met' if ok else 'NOT MET'}")
+    lines.append("")
+    return lines
+
+
 def report(design):
     t = design.targets
     d = design.devices
     lines = ["# Generated by zcd/sizing.py from the gm/ID tables. Do not edit by hand.", ""]
-
-    lines.append("DEVICES (tt, 27 C, |V_DS| = 0.9 V in the tables)")
-    lines.append(f"{'device':<10}{'type':<11}{'W um':>7}{'L um':>6}{'nf':>4}{'W/L':>7}{'ID uA':>7}"
-                 f"{'gm/ID':>7}{'gm uS':>8}{'gds uS':>8}{'Vov V':>7}{'Vdsat V':>8}")
-    for device in d.values():
-        if device.current == 0:
-            continue
-        lines.append(
-            f"{device.name:<10}{device.flavour:<11}{device.width:>7.2f}{device.length:>6.2f}"
-            f"{fingers(device.width):>4}{device.ratio:>7.1f}{device.current * 1e6:>7.1f}"
-            f"{device.gm_id:>7.2f}{device.gm * 1e6:>8.1f}{device.gds * 1e6:>8.3f}"
-            f"{device.overdrive:>7.3f}{device.vdsat:>8.3f}"
-        )
-    lines.append("output inverter: nfet_01v8 and pfet_01v8 at W = 0.42 um, L = 0.15 um")
-    lines.append("Vdsat = 2/(gm/ID). Vov = V_GS - V_th, magnitudes for the PMOS.")
-    lines.append("")
+    lines += sizes_table(design)
+    lines += operating_table(design)
+    lines += units_table(design)
 
     pair, mirror, m6 = d["M1/M2"], d["M3/M4"], d["M6"]
     pfet = design.tables["pfet_01v8"]
@@ -435,12 +559,14 @@ def report(design):
     lines.append(f"pair W/L = {pair.ratio:.1f}, W*L = {pair.area:.1f} um2, "
                  f"IC = {ic:.1f} from gm/ID (EKV, n U_T from the weak-inversion plateau)")
     lines.append(f"mirror W*L = {mirror.area:.1f} um2, Vov = {mirror.overdrive:.3f} V "
-                 f"(limit {t.mirror_overdrive} V)")
+                 f"(sized for {t.mirror_overdrive:g} V, drawn width rounded)")
     ratio6 = m6.ratio / mirror.ratio
     lines.append(f"(W/L)6 / (W/L)4 = {ratio6:.3f}, I_2/I_4 = {t.stage2 / (t.tail / 2):.3f}")
     lines.append(f"V_SD2 - V_SDsat2 at balance = {design.source - design.balance - pair.vdsat:.3f} V "
                  f"(V_S = {design.source:.3f} V, out1 = {design.balance:.3f} V)")
     lines.append(f"V_SD5 - V_SDsat5 = {VDD - design.source - d['M5'].vdsat:.3f} V")
+    lines.append("Both margins take V_S at V_SB = 0. The vdd well tie raises V_S, which widens the")
+    lines.append("pair's margin and narrows M5's.")
     supply = t.tail + t.stage2 + t.reference
     lines.append(f"supply at vdd, iref not counted = {supply * 1e6:.0f} uA")
     lines.append("")
@@ -508,7 +634,41 @@ def report(design):
     lines.append("TARGETS")
     for text in findings(design):
         lines.append(text)
+    lines.append("")
+
+    lines.append("AGAINST SIMULATION")
+    lines += comparison(design)
     return "\n".join(lines) + "\n"
+
+
+def wrap(text):
+    # Keep each number on the line of its unit
+    joined = re.sub(r"(\d) (?=[A-Za-z%])", "\\1\0", text)
+    return [line.replace("\0", " ") for line in textwrap.wrap(joined, width=92)]
+
+
+def comparison(design):
+    t = design.targets
+    sim = SIMULATED_TT
+    rising, falling = (design.delay(edge, 10e-3)["t_d"] * 1e9 for edge in design.edges)
+    delay100 = worst_delay(design, 100e-3) * 1e9
+    supply = (t.tail + t.stage2 + t.reference) * 1e6
+
+    def error(estimate, simulated):
+        percent = round(100 * (estimate / simulated - 1))
+        return f"{percent:+d}%" if percent else "0%"
+
+    return wrap(
+        f"The tt schematic simulations of these sizes gave {sim['gain_db']:g} dB of DC gain, "
+        f"{sim['rise10_ns']:g} ns rising and {sim['fall10_ns']:g} ns falling at 10 mV, "
+        f"{sim['delay100_ns']:g} ns at 100 mV and {sim['idd_ua']:g} uA from vdd, and the 10 mV rise "
+        f"took {SIMULATED_SS_HOT_RISE10_NS:g} ns at ss, 125 C, 1.62 V. The estimates here are "
+        f"{db(design.a1 * design.a2):.1f} dB, {rising:.2f} ns ({error(rising, sim['rise10_ns'])}), "
+        f"{falling:.2f} ns ({error(falling, sim['fall10_ns'])}), "
+        f"{delay100:.2f} ns ({error(delay100, sim['delay100_ns'])}) and {supply:.0f} uA. "
+        f"Note that t_d leaves out the input switch and the 1 kOhm sources that the simulated "
+        f"delays include. These figures are a sanity check, not a limit."
+    )
 
 
 def findings(design):
@@ -519,9 +679,9 @@ def findings(design):
         ("pair W/L 90 to 100", 90 <= pair.ratio <= 100 + 1e-9),
         ("pair W*L >= 25 um2", pair.area >= t.pair_area - 1e-9),
         ("mirror W*L >= 6 um2", mirror.area >= t.mirror_area - 1e-9),
-        ("mirror Vov <= 0.15 V", mirror.overdrive <= t.mirror_overdrive),
-        ("M5 Vov <= 0.2 V", d["M5"].overdrive <= 0.2),
-        ("M7 Vov <= 0.2 V", d["M7"].overdrive <= 0.2),
+        (f"PMOS unit Vov <= {t.source_limit:g} V (M5, M7, diode, ladder copy, ramps)",
+         all(s.overdrive <= t.source_limit for s in (d["M5"], d["M7"], d["MP diode"], *design.test_sources))),
+        (f"NMOS bias Vov <= {t.bias_limit:g} V", max(d["MN diode"].overdrive, d["MN leg"].overdrive) <= t.bias_limit),
         (f"A1 >= {t.gain1_db:.0f} dB", db(design.a1) >= t.gain1_db),
         (f"A2 >= {t.gain2_db:.0f} dB", db(design.a2) >= t.gain2_db),
         (f"A1 A2 >= {t.gain_budget_db:.0f} dB budget", db(design.a1 * design.a2) >= t.gain_budget_db),
@@ -544,7 +704,7 @@ def findings(design):
         longer = [length for length in design.tables["nfet_01v8"].lengths if length > mirror.length]
         if longer:
             other = size(design.tables, replace(t, minimum_length=longer[0]))
-            lines.append(
+            lines += wrap(
                 f"With M3/M4 at L = {longer[0]:g} um the offset would be "
                 f"{3 * other.offset_sigma()[2] + t.systematic_mv:.2f} mV, but C_out1 would be "
                 f"{max(sum(e.c_out1.values()) for e in other.edges) * 1e15:.1f} fF and t_d(10 mV) "
@@ -564,10 +724,13 @@ def worst_delay(design, overdrive):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m zcd.sizing")
     parser.add_argument("--tables", default="tables", type=Path)
-    parser.add_argument("--i2", default=12.0, type=float, help="stage 2 current in uA")
+    parser.add_argument("--i2", default=10.0, type=float, help="stage 2 current in uA")
     args = parser.parse_args(argv)
 
-    design = size(read_tables(args.tables), Targets(stage2=args.i2 * 1e-6))
+    try:
+        design = size(read_tables(args.tables), Targets(stage2=args.i2 * 1e-6))
+    except ValueError as error:
+        parser.error(str(error))
     text = report(design)
     (args.tables / "sizing.txt").write_text(text)
     print(text, end="")

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that went in. Figures
+are from ``signoff sim signoff/zcd.toml BENCH --corner CORNER`` on the schematic unless stated.
+
+Input pair out of saturation at the hot corners
+-----------------------------------------------
+
+With the pair's well tied to the tail, the gain bench at ss_hot and ff_hot gave a saturation
+margin of 8 and 11 mV for M1 and M2 with the gates at 0 V, and the DC gain fell to 55 and 56 dB
+against the 60 dB limit.
+
+- Cause: at 125 C the pfet threshold drops, so V_SG1 and the tail drop with it, while the mirror
+  holds M1's drain at V_GS3. The pair's V_SD shrinks to its V_SDsat.
+- Fix: the well is tied to vdd, as the plan allows. The body effect lifts V_SG1 and the tail.
+  The margin is now 153 mV at ss_hot and 161 mV at ff_hot, the gain 71.1 and 70.9 dB, and M5
+  still keeps 265 mV at ss_cold.
+
+Swap ring collapsing in ring mode
+---------------------------------
+
+The first swap path was a pair of inverters starved on both edges, each loading a MIM
+capacitor. Closed on itself in ring mode it ran at 11.7 ns instead of about 40 ns, with the
+capacitor nodes swinging only 0.6 to 1.15 V.
+
+- Cause: a starved stage reverses as soon as the loop behind it flips. In the comparator loop
+  that happens a comparator delay later, by which time the node has reached its rail. In the
+  ring only the buffer and the select gate follow, so each ramp is cut short, starts the next
+  one nearer the threshold, and the amplitude shrinks cycle by cycle. The same hazard would
+  have shortened the swap delay in the loop itself at a corner where the comparator is fast.
+- Fix: each out edge now releases one of two MIM ramps, charged by a 5 uA PMOS unit, while the
+  other ramp is reset at once. A latch of two NAND gates holds the swap state between them.
+  Every ramp starts from ground, so the swap delay is the same in the loop and in the ring.
+  At tt the ring now runs at 43 ns and the two swap edges are 21.4 and 22.3 ns.
+
+Test tap at 8.7 mV
+------------------
+
+The count bench measured the high tap at 8.75 mV at tt, not 10 mV.
+
+- Cause: the two res_high_po_1p41 legs were sized from the sheet figure alone. The kit gives
+  227 Ohm per um of length plus about 290 Ohm of heads on each leg, so L = 6.5 um made 887 Ohm.
+- Fix: L = 7.6 um, 1.0 kOhm at tt, with the heads about 15% of each leg.
+
+Transient run twice with d_cosim
+--------------------------------
+
+The supply bench failed with "This VVP simulation has already run and can not be reused".
+
+- Cause: in batch mode ngspice runs a deck's dot analysis and then its control block, so a
+  ``run`` in the control block repeated the transient, and Icarus cannot be restarted.
+- Fix: every bench gives its analysis inside the control block only.
+
+Ring parked at the detector threshold at ff_cold
+------------------------------------------------
+
+The first full run failed the function row at ff_cold: the ring count read 0. In ring mode the
+ramp that had just tripped sat at the detector's threshold and the latch outputs hovered
+between the rails.
+
+- Cause: each ramp was reset straight from delay_in. In ring mode delay_in is the latch's own
+  output, so the reset began before the latch had finished flipping, and at ff_cold the fast
+  reset pulled the detector back in time to undo the flip. The loop then settled in a linear
+  equilibrium instead of toggling.
+- Fix: a ramp now runs only while delay_in asks for it and the latch has not yet flipped
+  (go_a_b = NAND(delay_in, swap_b), go_b_b = NAND(delay_in_b, swap)). The reset is therefore
+  taken from the latch output that changes last, and the latch is secure before its input
+  falls back. The ring count at ff_cold is now 53, equal to the ring edges in its window.

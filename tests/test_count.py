@@ -1,0 +1,244 @@
+import numpy as np
+import pytest
+
+import zcd.count
+from zcd.count import CountError, loop_figures, main, predict, step_figures
+
+VDD = 1.8
+STEP = 5e-9             # plus every corner of the piecewise-linear signals
+EDGE = 200e-12
+PERIOD = 20e-9          # 50 MHz clk, first rising edge at 10 ns
+CLOCK_TO_OUT = 0.5e-9
+TAP_HIGH = 10e-3
+TAP_LOW = 0.0
+START_CYCLE = 5         # clk edge that raises test_mode, at 110 ns
+LOOP_WINDOW = (16, 116)
+READOUT_CYCLE = 256
+END_CYCLE = 280
+
+
+# SYNTHETIC SEQUENCE
+def clk_edge(cycle):
+    return 10e-9 + cycle * PERIOD
+
+
+def piecewise(changes, start):
+    # Changes are (time of the midpoint, new value), each a linear EDGE ramp
+    points, values, value = [0.0], [start], start
+    for moment, new in sorted(changes):
+        points += [moment - EDGE / 2, moment + EDGE / 2]
+        values += [value, new]
+        value = new
+    return points, values
+
+
+def word(value):
+    return [int(bit) for bit in f"{value:010b}"]
+
+
+def loop_edges(first, until, swap_up, swap_down, step_rise, step_fall):
+    """Out edges as (time, rising) and core swaps as (time, positive) of a running loop."""
+    out, swaps = [], []
+    moment = first
+    while moment < until:
+        out.append((moment, True))
+        swaps.append((moment + swap_up, False))
+        moment += swap_up + step_fall
+        out.append((moment, False))
+        swaps.append((moment + swap_down, True))
+        moment += swap_down + step_rise
+    return out, swaps
+
+
+def sequence_bench(swap_up=21e-9, swap_down=23e-9, step_rise=8e-9, step_fall=7e-9, loop_span=None, swapping=True, counts=(34, 47)):
+    signals = {}
+
+    # CLOCK AND TEST MODE
+    clk_rises = [clk_edge(cycle) for cycle in range(START_CYCLE + END_CYCLE)]
+    clk = [(moment + offset, VDD * level) for moment in clk_rises for offset, level in ((0, 1), (PERIOD / 2, 0))]
+    signals["v(clk)"] = piecewise(clk, 0.0)
+    raised = clk_edge(START_CYCLE) + CLOCK_TO_OUT
+    signals["v(test_mode)"] = piecewise([(raised, VDD)], 0.0)
+
+    # LOOP
+    # out rises first, so the core starts positive
+    first, until = loop_span or (raised + 52.7e-9, clk_edge(START_CYCLE + LOOP_WINDOW[1]) + 200e-9)
+    out, swaps = loop_edges(first, until, swap_up, swap_down, step_rise, step_fall)
+    signals["v(out)"] = piecewise([(moment, VDD * rising) for moment, rising in out], 0.0)
+    if not swapping:
+        swaps = []
+    signals["v(xdut.inp_core)"] = piecewise([(moment, TAP_HIGH if positive else TAP_LOW) for moment, positive in swaps], TAP_HIGH)
+    signals["v(xdut.inn_core)"] = piecewise([(moment, TAP_LOW if positive else TAP_HIGH) for moment, positive in swaps], TAP_LOW)
+    signals["v(xdut.tap_high)"] = [0.0], [TAP_HIGH]
+    signals["v(ring)"] = [0.0], [0.0]
+
+    # READ-OUT
+    bits = word(counts[0]) + word(counts[1])
+    launch = [clk_edge(START_CYCLE + READOUT_CYCLE + index) + CLOCK_TO_OUT for index in range(len(bits) + 1)]
+    signals["v(sdo)"] = piecewise([(moment, VDD * bit) for moment, bit in zip(launch, [*bits, 0])], 0.0)
+    signals["v(sdo_valid)"] = piecewise([(launch[0], VDD), (launch[-1], 0.0)], 0.0)
+
+    # SAMPLING
+    end = clk_edge(START_CYCLE + END_CYCLE)
+    corners = np.concatenate([points for points, _ in signals.values()])
+    time = np.unique(np.concatenate([np.arange(0, end, STEP), corners[corners < end]]))
+    return time, {name: np.interp(time, points, values) for name, (points, values) in signals.items()}
+
+
+def write_columns(path, time, columns):
+    # The conftest writer pads names to 16 characters, which runs v(xdut.inp_core) into the next name
+    data = np.column_stack([time, *columns.values()])
+    lines = [" " + " ".join(f"{name:<20}" for name in ["time", *columns])]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_sequence(path, **options):
+    return write_columns(path, *sequence_bench(**options))
+
+
+# LOOP FIGURES
+@pytest.mark.parametrize(
+    "swap_up, swap_down, step_rise, step_fall",
+    [(21e-9, 23e-9, 8e-9, 7e-9), (23e-9, 21e-9, 8e-9, 7e-9), (21e-9, 23e-9, 7e-9, 8e-9), (23e-9, 21e-9, 7e-9, 8e-9)],
+)
+def test_loop_figures(tmp_path, swap_up, swap_down, step_rise, step_fall):
+    options = dict(swap_up=swap_up, swap_down=swap_down, step_rise=step_rise, step_fall=step_fall)
+    path = write_sequence(tmp_path / "sequence.txt", **options)
+
+    figures = loop_figures(path, VDD)
+
+    assert figures["swap_up_ns"] == pytest.approx(swap_up * 1e9, rel=0.01)
+    assert figures["swap_down_ns"] == pytest.approx(swap_down * 1e9, rel=0.01)
+    assert figures["half_high_ns"] == pytest.approx((swap_up + step_fall) * 1e9, rel=0.01)
+    assert figures["half_low_ns"] == pytest.approx((swap_down + step_rise) * 1e9, rel=0.01)
+    assert figures["tap_high_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["tap_low_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["ladder_mv"] == pytest.approx(10.0, rel=0.01)
+    assert (figures["loop_count"], figures["ring_count"]) == (34, 47)
+
+
+@pytest.mark.parametrize("cycles", [0, 1])
+def test_loop_too_short(tmp_path, cycles):
+    # One cycle gives two out edges, starting well inside the window
+    first = clk_edge(START_CYCLE + 40)
+    span = (first, first + cycles * 59e-9 - 1e-9) if cycles else (first, first)
+    path = write_sequence(tmp_path / "sequence.txt", loop_span=span)
+
+    with pytest.raises(CountError, match=f"gives {2 * cycles} out edges in its window, too few"):
+        loop_figures(path, VDD)
+
+
+def test_core_never_swaps(tmp_path):
+    path = write_sequence(tmp_path / "sequence.txt", swapping=False)
+
+    with pytest.raises(CountError, match="never swap"):
+        loop_figures(path, VDD)
+
+
+# STEP FIGURES
+@pytest.mark.parametrize("rise, fall", [(8e-9, 7e-9), (7e-9, 8e-9)])
+def test_step_figures(tmp_path, rise, fall):
+    # Taps swap at 100 and 200 ns as in the step bench
+    time = np.arange(0, 300e-9, 0.1e-9)
+    swaps = [(100e-9, True), (200e-9, False)]
+    inp = np.interp(time, *piecewise([(moment, TAP_HIGH if up else TAP_LOW) for moment, up in swaps], TAP_LOW))
+    inn = np.interp(time, *piecewise([(moment, TAP_LOW if up else TAP_HIGH) for moment, up in swaps], TAP_HIGH))
+    out = np.interp(time, *piecewise([(100e-9 + rise, VDD), (200e-9 + fall, 0.0)], 0.0))
+    path = write_columns(tmp_path / "step.txt", time, {"v(out)": out, "v(xdut.inp_core)": inp, "v(xdut.inn_core)": inn})
+
+    figures = step_figures(path, VDD)
+
+    assert figures["step_rise_ns"] == pytest.approx(rise * 1e9, rel=0.01)
+    assert figures["step_fall_ns"] == pytest.approx(fall * 1e9, rel=0.01)
+
+
+# PREDICTION
+def delays(step_rise=8.0, step_fall=7.0, swap_up=21.0, swap_down=22.0, loop_count=35, ring_count=47):
+    return {"step_rise_ns": step_rise, "step_fall_ns": step_fall, "swap_up_ns": swap_up, "swap_down_ns": swap_down,
+            "loop_count": loop_count, "ring_count": ring_count}
+
+
+def test_predicted_count():
+    result = predict(delays())
+
+    assert result["predicted_period_ns"] == pytest.approx(58.0)
+    assert result["predicted_count"] == pytest.approx(2000 / 58)
+
+
+@pytest.mark.parametrize("loop_count, error_pct", [(35, 1.5), (34, -1.4), (2000 / 58, 0.0)])
+def test_error_sign(loop_count, error_pct):
+    assert predict(delays(loop_count=loop_count))["error_pct"] == pytest.approx(error_pct, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "figures",
+    [
+        delays(swap_up=22.0, swap_down=21.0),
+        delays(step_rise=7.0, step_fall=8.0),
+        delays(step_rise=7.0, step_fall=8.0, swap_up=22.0, swap_down=21.0),
+    ],
+)
+def test_order_of_delays(figures):
+    assert predict(figures) == pytest.approx(predict(delays()))
+
+
+def test_tester_delay_sum():
+    result = predict(delays(loop_count=34, ring_count=47))
+
+    assert result["tester_delay_sum_ns"] == pytest.approx(2000 * (1 / 34 - 1 / 47))
+
+
+@pytest.mark.parametrize("step_rise, step_fall", [(8.0, 7.0), (7.0, 8.0)])
+def test_delay_sum_error_in_counts(step_rise, step_fall):
+    # 16.27 ns from the counts against 15 ns from the steps, one count worth 2.64 ns
+    result = predict(delays(step_rise=step_rise, step_fall=step_fall, loop_count=34, ring_count=47))
+
+    assert result["delay_sum_resolution_ns"] == pytest.approx(2000 * (1 / 34**2 + 1 / 47**2))
+    assert result["delay_sum_error_counts"] == pytest.approx(0.4820, abs=1e-3)
+
+
+def test_slow_comparator_shows_in_counts():
+    # 16 ns edges and 18 ns swaps against 12 ns edges and 22 ns swaps: the same loop count,
+    # but the ring count moves, so the tester's sum is 8 ns larger
+    good = predict(delays(step_rise=12.0, step_fall=12.0, swap_up=22.0, swap_down=22.0, loop_count=29, ring_count=45))
+    slow = predict(delays(step_rise=16.0, step_fall=16.0, swap_up=18.0, swap_down=18.0, loop_count=29, ring_count=56))
+
+    assert slow["tester_delay_sum_ns"] - good["tester_delay_sum_ns"] > 2 * good["delay_sum_resolution_ns"]
+
+
+@pytest.mark.parametrize("loop_count, ring_count", [(0, 47), (34, 0)])
+def test_no_tester_figure_from_dead_count(loop_count, ring_count):
+    assert "tester_delay_sum_ns" not in predict(delays(loop_count=loop_count, ring_count=ring_count))
+
+
+# COMMAND
+@pytest.fixture
+def no_simulation(monkeypatch):
+    def refuse(*arguments):
+        raise AssertionError("ngspice was called")
+
+    monkeypatch.setattr(zcd.count, "run", refuse)
+    for name in ("SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    return monkeypatch
+
+
+def test_main_without_supply(no_simulation, capsys):
+    assert main([]) != 0
+
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "zcd.count: SIGNOFF_VDD is not set\n"
+
+
+def test_main_without_files(no_simulation, capsys):
+    no_simulation.setenv("SIGNOFF_VDD", "1.8")
+
+    assert main([]) != 0
+
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "SIGNOFF_HEADER is not set" in captured.err
+    assert "signoff sim" in captured.err

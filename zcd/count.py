@@ -1,0 +1,118 @@
+import argparse
+import sys
+
+import numpy as np
+
+from zcd.deck import ROOT, DeckError, expand, run, signoff_files
+from zcd.delay import DelayError, measure_edges, worst_delays
+from zcd.function import FunctionError, count_windows
+from zcd.readout import ReadoutError, decode_sdo
+from zcd.waveform import WaveformError, crossings, read_waveform, supply_from_environment
+
+WINDOW = 2e-6
+SETTLE = 1e-9       # core levels are read this long before each swap
+
+
+class CountError(Exception):
+    pass
+
+
+def loop_figures(path, vdd):
+    """Taps, swap delays and half-periods of the loop inside its count window, and the read-out."""
+    wave = read_waveform(path, ["v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(sdo)", "v(sdo_valid)",
+                                "v(xdut.inp_core)", "v(xdut.inn_core)", "v(xdut.tap_high)"])
+    time, out = wave.time, wave["v(out)"]
+    core = wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"]
+    (start, stop), _ = count_windows(time, wave["v(clk)"], wave["v(test_mode)"], vdd)
+    readout = decode_sdo(time, wave["v(clk)"], wave["v(sdo)"], wave["v(sdo_valid)"], vdd)
+
+    out_times, out_rising = crossings(time, out, vdd / 2)
+    swap_times, swap_rising = crossings(time, core, 0.0)
+    inside = (out_times > start) & (out_times < stop)
+    out_times, out_rising = out_times[inside], out_rising[inside]
+    if out_times.size < 4:
+        raise CountError(f"the loop gives {out_times.size} out edges in its window, too few to measure")
+
+    # SWAP DELAYS
+    # out rising must pull the core inputs negative, and out falling positive
+    swap_up, swap_down = [], []
+    for when, rising in zip(out_times, out_rising):
+        after = np.flatnonzero((swap_times > when) & (swap_rising != rising))
+        if after.size:
+            (swap_up if rising else swap_down).append(swap_times[after[0]] - when)
+    if not swap_up or not swap_down:
+        raise CountError("the core inputs never swap after an out edge")
+
+    # HALF-PERIODS
+    gaps = np.diff(out_times)
+    high = gaps[out_rising[:-1]]
+    low = gaps[~out_rising[:-1]]
+
+    # TAPS AT THE CORE
+    before = swap_times[(swap_times > start) & (swap_times < stop)] - SETTLE
+    inp = np.interp(before, time, wave["v(xdut.inp_core)"])
+    inn = np.interp(before, time, wave["v(xdut.inn_core)"])
+    return {
+        "tap_high_mv": 1e3 * float(np.mean(np.maximum(inp, inn))),
+        "tap_low_mv": 1e3 * float(np.mean(np.minimum(inp, inn))),
+        "ladder_mv": 1e3 * float(np.mean(wave["v(xdut.tap_high)"][(time > start) & (time < stop)])),
+        "swap_up_ns": 1e9 * float(np.mean(swap_up)),
+        "swap_down_ns": 1e9 * float(np.mean(swap_down)),
+        "half_high_ns": 1e9 * float(np.mean(high)),
+        "half_low_ns": 1e9 * float(np.mean(low)),
+        "loop_count": readout.loop_count,
+        "ring_count": readout.ring_count,
+    }
+
+
+def step_figures(path, vdd):
+    wave = read_waveform(path, ["v(out)", "v(xdut.inp_core)", "v(xdut.inn_core)"])
+    core = wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"]
+    figures = worst_delays(measure_edges(wave.time, core, wave["v(out)"], vdd))
+    return {"step_rise_ns": figures["rise_ns"], "step_fall_ns": figures["fall_ns"]}
+
+
+def predict(figures):
+    period = figures["step_rise_ns"] + figures["step_fall_ns"] + figures["swap_up_ns"] + figures["swap_down_ns"]
+    predicted = WINDOW / (period * 1e-9)
+    result = {"predicted_period_ns": period, "predicted_count": predicted,
+              "error_pct": 100 * (figures["loop_count"] - predicted) / predicted}
+    if figures["loop_count"] and figures["ring_count"]:
+        # What a tester gets from the two counts alone, against the step bench, in units of
+        # the period error that one count in either window makes
+        tester = WINDOW * (1 / figures["loop_count"] - 1 / figures["ring_count"])
+        resolution = WINDOW * (1 / figures["loop_count"] ** 2 + 1 / figures["ring_count"] ** 2)
+        result["tester_delay_sum_ns"] = 1e9 * tester
+        result["delay_sum_resolution_ns"] = 1e9 * resolution
+        result["delay_sum_error_counts"] = (1e9 * tester - figures["step_rise_ns"] - figures["step_fall_ns"]) / (1e9 * resolution)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m zcd.count", description="Test-mode count against the count predicted from the same corner's delays.")
+    parser.parse_args(argv)
+    try:
+        vdd = supply_from_environment()
+        if vdd is None:
+            raise CountError("SIGNOFF_VDD is not set")
+        header, netlist, folder = signoff_files()
+        top = f"* count\n.include {header}\n.include {netlist}\n"
+
+        run(top + expand(ROOT / "benches/count_sequence.inc", folder) + ".end\n", folder, "sequence")
+        figures = loop_figures(folder / "sequence.txt", vdd)
+
+        taps = f".param tap_high={figures['tap_high_mv'] * 1e-3:.6g} tap_low={figures['tap_low_mv'] * 1e-3:.6g}\n"
+        run(top + taps + expand(ROOT / "benches/count_step.inc", folder) + ".end\n", folder, "step")
+        figures |= step_figures(folder / "step.txt", vdd)
+        figures |= predict(figures)
+    except (DeckError, WaveformError, ReadoutError, FunctionError, DelayError, CountError) as error:
+        print(f"zcd.count: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
