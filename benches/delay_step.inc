@@ -29,5 +29,5 @@ XLR ring 0 0 vdd vdd load_ring sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 240n
-wrdata delay.txt v(srcp) v(srcn) v(out)
+wrdata delay.txt v(srcp) v(srcn) v(xdut.inp_core) v(xdut.inn_core) v(out)
 .endc

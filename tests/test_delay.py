@@ -209,6 +209,13 @@ def test_command_line_options(tmp_path, write_waveform, capsys, monkeypatch):
     assert capsys.readouterr().out == "rise_ns = 9.0000\nfall_ns = 7.0000\ndelay_ns = 9.0000\n"
 
 
+def test_command_line_prefix(tmp_path, write_waveform, capsys):
+    path = bench_file(tmp_path / "delay.dat", write_waveform, rise=7e-9, fall=9e-9)
+
+    assert main([str(path), "--vdd", "1.8", "--prefix", "core_"]) == 0
+    assert capsys.readouterr().out == "core_rise_ns = 7.0000\ncore_fall_ns = 9.0000\ncore_delay_ns = 9.0000\n"
+
+
 @pytest.mark.parametrize(
     "name, message",
     [

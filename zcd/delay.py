@@ -173,6 +173,7 @@ def main(argv=None):
     parser.add_argument("--inn", help="negative input column (default: v(inn))")
     parser.add_argument("--diff", help="differential input column, in place of --inp and --inn")
     parser.add_argument("--out", default="v(out)", help="output column (default: v(out))")
+    parser.add_argument("--prefix", default="", help="put before each figure's name, to measure a second input in one bench")
     arguments = parser.parse_args(argv)
 
     if arguments.diff and (arguments.inp or arguments.inn):
@@ -201,7 +202,7 @@ def main(argv=None):
         return 1
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{arguments.prefix}{name} = {value:.4f}")
     return 0
 
 
