@@ -251,3 +251,17 @@ def test_command_line_swapped(tmp_path, write_waveform, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "rise and fall swapped" in captured.err
+
+
+def test_kickback_after_the_step():
+    # A 100 mV step read at the core inputs: the comparator pulls them back 6 mV and lets go
+    # again before out rises, which must not end the step's window
+    time = time_grid()
+    diff = input_steps(time, -0.1, [(20e-9, 0.1), (21e-9, 0.094), (23e-9, 0.1), (60e-9, -0.1)], ringing=0)
+    up, down = 20e-9 + EDGE / 2, 60e-9 + EDGE / 2
+    out = output_edges(time, [(up + 3e-9, True), (down + 2.5e-9, False)])
+
+    figures = delays(time, diff, out)
+
+    assert figures["rise_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["fall_ns"] == pytest.approx(2.5, abs=0.01)

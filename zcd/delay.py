@@ -86,15 +86,18 @@ def find_steps(time, values, tolerance=TOLERANCE, min_step=MIN_STEP, hold_time=H
 
 
 def measure_edges(time, diff, out, vdd, **step_options):
-    # Steps that keep the input's sign only reset the overdrive, so out has nothing to decide there.
+    # Steps that keep the input's sign only reset the overdrive, so out has nothing to decide
+    # there. They end no window either: the comparator's kickback on its own core inputs can
+    # look like such a step.
     steps = [step for step in find_steps(time, diff, **step_options) if step.through_zero]
     if not steps:
         raise DelayError("no input step through zero between held levels")
+    ends = [following.start for following in steps[1:]] + [time[-1]]
 
     threshold = vdd / 2
     out_times, _ = crossings(time, out, threshold)
     edges = []
-    for step in steps:
+    for step, until in zip(steps, ends):
         direction = "upward" if step.upward else "downward"
         state = "high" if step.upward else "low"
         verb = "rise" if step.upward else "fall"
@@ -105,9 +108,9 @@ def measure_edges(time, diff, out, vdd, **step_options):
         if already:
             raise DelayError(f"out is already {state} at {where} and must {verb} there (rise and fall swapped?)")
 
-        later = out_times[(out_times >= step.start) & (out_times <= step.held_until)]
+        later = out_times[(out_times >= step.start) & (out_times <= until)]
         if not later.size:
-            limit = "the end of the waveform" if step.held_until == time[-1] else f"the next input step at {_ns(step.held_until)}"
+            limit = "the end of the waveform" if until == time[-1] else f"the next input step through zero at {_ns(until)}"
             raise DelayError(f"out does not {verb} after {where} before {limit}")
         if later[0] < step.midpoint:
             raise DelayError(f"out crosses vdd/2 at {_ns(later[0])}, before the midpoint of {where}")
