@@ -67,3 +67,31 @@ between the rails.
   (go_a_b = NAND(delay_in, swap_b), go_b_b = NAND(delay_in_b, swap)). The reset is therefore
   taken from the latch output that changes last, and the latch is secure before its input
   falls back. The ring count at ff_cold is now 53, equal to the ring edges in its window.
+
+Kickback taken for an input step
+--------------------------------
+
+The 100 mV delay measured from the core inputs failed at ff_hot with "out does not rise after
+the upward input step before the next input step", while the same step measured from the source
+passed.
+
+- Cause: when out1 slews after a 100 mV step, Cgd2 pulls the core inputs back by about 5 mV for
+  1 ns. The step finder took that as a new input step, and any step ended the window of the one
+  before.
+- Fix: only a step through zero ends a window, since only such a step asks out to decide. A
+  test holds the case (``test_kickback_after_the_step``).
+
+Ring period short of the loop's swap delays
+-------------------------------------------
+
+Once the ring count was held against the step bench (loop period less ring period against
+t_rise + t_fall), the difference read 4 to 13.5% high over the corners, 13.5% at ss_cold.
+
+- Cause: in the loop, out reached the swap path through a minimum transmission gate. Out's
+  edge into 50 fF is slow, and at ss_cold with 1.62 V both halves of that gate are nearly off
+  at mid-rail, so delay_in crossed half supply 0.84 ns after out on each edge. The ring fed
+  delay_in from a sharp internal edge and skipped that delay, and it also skipped the tap gate
+  control.
+- Fix: the select is a static NAND-NAND pair, and the ring is closed through ctl_b, so the tap
+  gate control lies inside the ring as in the loop. The difference is now 4.4 to 9.1%, the
+  rest being the tap gates and the core inputs' RC, which only the loop contains.

@@ -41,11 +41,22 @@ XTB2N vss ctl_b inn_core vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=
 XTB2P vss ctl_b_b inn_core vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RING SELECT
-* In ring mode the swap path is closed on itself through swap_b, bypassing the comparator
-XMSON out ring_mode_b delay_in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSOP out ring_mode delay_in vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSRN swap_b ring_mode delay_in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSRP swap_b ring_mode_b delay_in vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* In ring mode the swap path is closed on itself through ctl_b, bypassing the comparator,
+* so the tap gate control stays inside the ring as in the loop. The select is static CMOS
+* because a transmission gate passing out's slow edge is nearly off at mid-rail at ss_cold,
+* which added 0.8 ns to each swap in the loop and none in the ring.
+XSON1 sel_out out sel_out_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSON2 sel_out_n ring_mode_b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSOP1 sel_out out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSOP2 sel_out ring_mode_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSRN1 sel_ring ctl_b sel_ring_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSRN2 sel_ring_n ring_mode vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSRP1 sel_ring ctl_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSRP2 sel_ring ring_mode vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSDN1 delay_in sel_out sel_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSDN2 sel_n sel_ring vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSDP1 delay_in sel_out vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSDP2 delay_in sel_ring vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * SWAP DELAY
 * Each out edge releases one MIM ramp, charged by one 5 uA PMOS unit. About 110 fF to the

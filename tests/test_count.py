@@ -13,6 +13,7 @@ TAP_HIGH = 10e-3
 TAP_LOW = 0.0
 START_CYCLE = 5         # clk edge that raises test_mode, at 110 ns
 LOOP_WINDOW = (16, 116)
+RING_WINDOW = (148, 248)
 READOUT_CYCLE = 256
 END_CYCLE = 280
 
@@ -50,7 +51,8 @@ def loop_edges(first, until, swap_up, swap_down, step_rise, step_fall):
     return out, swaps
 
 
-def sequence_bench(swap_up=21e-9, swap_down=23e-9, step_rise=8e-9, step_fall=7e-9, loop_span=None, swapping=True, counts=(34, 47)):
+def sequence_bench(swap_up=21e-9, swap_down=23e-9, step_rise=8e-9, step_fall=7e-9, loop_span=None, swapping=True, counts=(34, 47),
+                   ring_period=43e-9):
     signals = {}
 
     # CLOCK AND TEST MODE
@@ -70,7 +72,15 @@ def sequence_bench(swap_up=21e-9, swap_down=23e-9, step_rise=8e-9, step_fall=7e-
     signals["v(xdut.inp_core)"] = piecewise([(moment, TAP_HIGH if positive else TAP_LOW) for moment, positive in swaps], TAP_HIGH)
     signals["v(xdut.inn_core)"] = piecewise([(moment, TAP_LOW if positive else TAP_HIGH) for moment, positive in swaps], TAP_LOW)
     signals["v(xdut.tap_high)"] = [0.0], [TAP_HIGH]
-    signals["v(ring)"] = [0.0], [0.0]
+
+    # RING
+    ring = []
+    if ring_period:
+        moment = clk_edge(START_CYCLE + RING_WINDOW[0] - 4)
+        while moment < clk_edge(START_CYCLE + RING_WINDOW[1] + 4):
+            ring += [(moment, VDD), (moment + ring_period / 2, 0.0)]
+            moment += ring_period
+    signals["v(ring)"] = piecewise(ring, 0.0)
 
     # READ-OUT
     bits = word(counts[0]) + word(counts[1])
@@ -116,6 +126,7 @@ def test_loop_figures(tmp_path, swap_up, swap_down, step_rise, step_fall):
     assert figures["tap_high_mv"] == pytest.approx(10.0, rel=0.01)
     assert figures["tap_low_mv"] == pytest.approx(0.0, abs=0.1)
     assert figures["ladder_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["ring_period_ns"] == pytest.approx(43.0, rel=0.01)
     assert (figures["loop_count"], figures["ring_count"]) == (34, 47)
 
 
@@ -127,6 +138,14 @@ def test_loop_too_short(tmp_path, cycles):
     path = write_sequence(tmp_path / "sequence.txt", loop_span=span)
 
     with pytest.raises(CountError, match=f"gives {2 * cycles} out edges in its window, too few"):
+        loop_figures(path, VDD)
+
+
+@pytest.mark.parametrize("ring_period", [0, 700e-9])
+def test_ring_too_slow(tmp_path, ring_period):
+    path = write_sequence(tmp_path / "sequence.txt", ring_period=ring_period)
+
+    with pytest.raises(CountError, match="ring gives [0-2] rising edges in its window, too few"):
         loop_figures(path, VDD)
 
 
@@ -155,8 +174,9 @@ def test_step_figures(tmp_path, rise, fall):
 
 
 # PREDICTION
-def delays(step_rise=8.0, step_fall=7.0, swap_up=21.0, swap_down=22.0, loop_count=35, ring_count=47):
+def delays(step_rise=8.0, step_fall=7.0, swap_up=21.0, swap_down=22.0, loop_count=35, ring_count=47, ring_period=43.0):
     return {"step_rise_ns": step_rise, "step_fall_ns": step_fall, "swap_up_ns": swap_up, "swap_down_ns": swap_down,
+            "half_high_ns": swap_up + step_fall, "half_low_ns": swap_down + step_rise, "ring_period_ns": ring_period,
             "loop_count": loop_count, "ring_count": ring_count}
 
 
@@ -191,12 +211,12 @@ def test_tester_delay_sum():
 
 
 @pytest.mark.parametrize("step_rise, step_fall", [(8.0, 7.0), (7.0, 8.0)])
-def test_delay_sum_error_in_counts(step_rise, step_fall):
-    # 16.27 ns from the counts against 15 ns from the steps, one count worth 2.64 ns
-    result = predict(delays(step_rise=step_rise, step_fall=step_fall, loop_count=34, ring_count=47))
+def test_delay_sum_error(step_rise, step_fall):
+    # a loop of 58 ns less a ring of 42 ns gives 16 ns against 15 ns from the steps
+    result = predict(delays(step_rise=step_rise, step_fall=step_fall, ring_period=42.0))
 
-    assert result["delay_sum_resolution_ns"] == pytest.approx(2000 * (1 / 34**2 + 1 / 47**2))
-    assert result["delay_sum_error_counts"] == pytest.approx(0.4820, abs=1e-3)
+    assert result["delay_sum_error_pct"] == pytest.approx(100 / 15)
+    assert result["delay_sum_resolution_ns"] == pytest.approx(2000 * (1 / 35**2 + 1 / 47**2))
 
 
 def test_slow_comparator_shows_in_counts():
@@ -210,7 +230,10 @@ def test_slow_comparator_shows_in_counts():
 
 @pytest.mark.parametrize("loop_count, ring_count", [(0, 47), (34, 0)])
 def test_no_tester_figure_from_dead_count(loop_count, ring_count):
-    assert "tester_delay_sum_ns" not in predict(delays(loop_count=loop_count, ring_count=ring_count))
+    result = predict(delays(loop_count=loop_count, ring_count=ring_count))
+
+    assert "tester_delay_sum_ns" not in result
+    assert "delay_sum_resolution_ns" not in result
 
 
 # COMMAND

@@ -23,7 +23,7 @@ def loop_figures(path, vdd):
                                 "v(xdut.inp_core)", "v(xdut.inn_core)", "v(xdut.tap_high)"])
     time, out = wave.time, wave["v(out)"]
     core = wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"]
-    (start, stop), _ = count_windows(time, wave["v(clk)"], wave["v(test_mode)"], vdd)
+    (start, stop), (ring_start, ring_stop) = count_windows(time, wave["v(clk)"], wave["v(test_mode)"], vdd)
     readout = decode_sdo(time, wave["v(clk)"], wave["v(sdo)"], wave["v(sdo_valid)"], vdd)
 
     out_times, out_rising = crossings(time, out, vdd / 2)
@@ -48,6 +48,12 @@ def loop_figures(path, vdd):
     high = gaps[out_rising[:-1]]
     low = gaps[~out_rising[:-1]]
 
+    # RING PERIOD
+    ring_times, ring_rising = crossings(time, wave["v(ring)"], vdd / 2)
+    ring_rises = ring_times[ring_rising & (ring_times > ring_start) & (ring_times < ring_stop)]
+    if ring_rises.size < 3:
+        raise CountError(f"the ring gives {ring_rises.size} rising edges in its window, too few to time")
+
     # TAPS AT THE CORE
     before = swap_times[(swap_times > start) & (swap_times < stop)] - SETTLE
     inp = np.interp(before, time, wave["v(xdut.inp_core)"])
@@ -60,6 +66,7 @@ def loop_figures(path, vdd):
         "swap_down_ns": 1e9 * float(np.mean(swap_down)),
         "half_high_ns": 1e9 * float(np.mean(high)),
         "half_low_ns": 1e9 * float(np.mean(low)),
+        "ring_period_ns": 1e9 * float(np.mean(np.diff(ring_rises))),
         "loop_count": readout.loop_count,
         "ring_count": readout.ring_count,
     }
@@ -77,14 +84,15 @@ def predict(figures):
     predicted = WINDOW / (period * 1e-9)
     result = {"predicted_period_ns": period, "predicted_count": predicted,
               "error_pct": 100 * (figures["loop_count"] - predicted) / predicted}
+    # The tester subtracts the ring period from the loop period to get the comparator's own
+    # rise plus fall. Held here against the step bench with the periods as timed, since the
+    # counts add a known quantisation on top, printed as the resolution of one count each.
+    step_sum = figures["step_rise_ns"] + figures["step_fall_ns"]
+    loop_minus_ring = figures["half_high_ns"] + figures["half_low_ns"] - figures["ring_period_ns"]
+    result["delay_sum_error_pct"] = 100 * (loop_minus_ring - step_sum) / step_sum
     if figures["loop_count"] and figures["ring_count"]:
-        # What a tester gets from the two counts alone, against the step bench, in units of
-        # the period error that one count in either window makes
-        tester = WINDOW * (1 / figures["loop_count"] - 1 / figures["ring_count"])
-        resolution = WINDOW * (1 / figures["loop_count"] ** 2 + 1 / figures["ring_count"] ** 2)
-        result["tester_delay_sum_ns"] = 1e9 * tester
-        result["delay_sum_resolution_ns"] = 1e9 * resolution
-        result["delay_sum_error_counts"] = (1e9 * tester - figures["step_rise_ns"] - figures["step_fall_ns"]) / (1e9 * resolution)
+        result["tester_delay_sum_ns"] = 1e9 * WINDOW * (1 / figures["loop_count"] - 1 / figures["ring_count"])
+        result["delay_sum_resolution_ns"] = 1e9 * WINDOW * (1 / figures["loop_count"] ** 2 + 1 / figures["ring_count"] ** 2)
     return result
 
 
