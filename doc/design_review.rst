@@ -5,7 +5,7 @@ The plan was reviewed before design work by readers who had only the specificati
 plan, and who worked concrete cases through it by hand. A second reading of the plan added one
 case (S1). The table gives each case that held, its fix, and the test or run that covers it
 with what that run shows now. Figures are from the full ``signoff run signoff/zcd.toml`` of
-2026-12-25 on the schematic (run4), unless another run is named.
+2026-12-25 on commit f974206, on the schematic, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - high
      - M6 at M4's density, same L: W = 3 um at 10 uA against W = 6 um at 20 uA.
      - offset bench (mean over 30 samples), gain and delay_10mv at ff_hot
-     - R1_NOW
+     - Offset mean 0.00 to 0.07 mV at every corner. Gain 70.9 dB and 10 mV rise 9.26 ns at ff_hot.
    * - R2
      - M6 at 30 uA loads out1 to 55 to 65 fF and the 10 mV delay to 13.5 ns at ss_hot.
      - medium
      - I_2 = 10 uA. C_out1 itemised by device in ``tables/sizing.txt``.
      - delay_10mv at ss_hot
-     - R2_NOW
+     - 10.72 ns rising, 6.96 ns falling. C_out1 is 39 to 42 fF in the sizing report and is not yet printed by a bench.
    * - R3
      - A swap path starved on one edge only gives 10 and 1.5 ns, and a count predicted with
        twice one of them misses by -24 or +48%.
@@ -37,7 +37,7 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - Both edges delayed alike, each measured apart, T = t_rise + t_fall + t_swap_up +
        t_swap_down.
      - count bench, every corner
-     - R3_NOW
+     - Swap edges 21.3 and 22.4 ns at tt, 17.4 to 26.6 ns over the corners. Count within -2.0 to +1.8% of the prediction.
    * - R4
      - A swap shorter than the settling of out1 reads 4 to 12% high, and a MOS load capacitor
        makes it worse.
@@ -46,20 +46,20 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
        20 ns.
      - count bench half-periods against the step delays, every corner. The crossings outside
        CI are not run yet.
-     - R4_NOW
+     - Each half-period is within 0.5 ns of its step delay plus its swap delay at every corner.
    * - R5
      - Rising and falling delays start at different distances from the trip and differ by
        about 75%.
      - medium
      - Trip kept at balance, both edges printed. No out1 clamp was needed so far.
      - delay_10mv rise_ns and fall_ns, every corner
-     - R5_NOW
+     - Rise against fall 8.90 and 7.51 ns at tt, 10.72 and 6.96 ns at ss_hot, 7.29 and 7.18 ns at ff_cold.
    * - R6
      - The tail and the pair run out of headroom at ss_cold and ff_hot.
      - medium
      - Input range -0.1 to +0.1 V, unit overdrives under 0.2 V, the pair's well tied to vdd.
      - gain bench margins, every corner. The ss_cold run at +0.1 V common mode is not run yet.
-     - R6_NOW
+     - Least margins 153 mV for M1 and M2 (ss_hot), 265 mV for M5 and the NMOS leg (ss_cold).
    * - R7
      - A count taken once reads the same after the loop dies, because a clear on osc edges
        never lands.
@@ -68,13 +68,13 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
        osc-domain flop has rst_n.
      - logic_bench dead-loop cases and the planted fault ``counter_clear_removed``. The
        whole-circuit run with a dead loop is not run yet.
-     - R7_NOW
+     - Logic bench 67 passed, 0 failed, dead loop held low and high both read zero. The planted fault is caught.
    * - R8
      - A 16 um2 pair with an unsized mirror reaches 10 to 12 mV of offset at the hot corners.
      - high
      - Pair W*L = 25 um2, mirror in nfet_01v8 at W*L = 6 um2.
      - offset row, 30 samples at every corner
-     - R8_NOW
+     - Abs mean + 3 sigma 6.20 to 6.48 mV, sigma 2.06 to 2.15 mV.
    * - R9
      - A two-pole model started at balance or linearly from the held state misses the 10 mV
        delay by -70 or +130%.
@@ -88,14 +88,14 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - medium
      - Pin NMOS at W/L = 27, pair at W/L = 100, L = 0.5 um.
      - delay_10mv and delay_100mv measured from the source and from the core inputs
-     - R10_NOW
+     - Input lag 0.12 ns at ss_hot (10.72 ns from the source, 10.60 ns from the core). R_on 296 Ohm at ss, 125 C, 1.62 V in a separate .op run.
    * - R11
      - A narrow res_high_po ladder is mostly head resistance and spreads 14% over the res
        corners.
      - medium
      - Two 1.41 um legs at L = 7.6 um, heads about 15% of each leg.
      - count bench taps, every corner
-     - R11_NOW
+     - High tap 10.0 mV at tt, 8.5 mV (ff_cold) to 11.9 mV (ss_hot).
    * - S1
      - The loop count alone cannot tell a slow comparator from a slow swap path: 12 ns edges
        with 22 ns swaps and 16 ns edges with 18 ns swaps read the same count.
@@ -103,7 +103,7 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - A second 2 us window times the swap path alone in ring mode, and both counts are
        shifted out. The tester gets t_rise + t_fall = 2 us (1/N_loop - 1/N_ring).
      - own row ``count_delay_sum``, every corner, and ``tests/test_count.py``
-     - S1_NOW
+     - Loop less ring period 4.4 to 9.1% above the step bench's rise plus fall, against 15%.
 
 The reviewers also worked through the CPU time of CI, the counter width, TG leakage in test
 mode and mode changes with reset during a test, and found them sound. DC gain at the hot

@@ -33,7 +33,27 @@ number on a pin instead of timing nanosecond edges.
 
 ## Results
 
-RESULTS_TABLE
+Figures are the worst over the five locked corners (tt, ss_hot, ss_cold, ff_hot, ff_cold)
+from the whole `signoff run signoff/zcd.toml` of 2026-12-25 on commit f974206, which
+ended SIGNOFF OPEN with only the rows not built yet open.
+
+| Row | Limit | Value | Corner | View |
+|---|---|---|---|---|
+| Delay at 10 mV (worse of 10.72 ns rise, 6.96 ns fall) | at most 15 ns | 10.72 ns | ss_hot | schematic |
+| Delay at 10 mV, stretch | at most 8 ns | 10.72 ns, missed | ss_hot | schematic |
+| Delay at 100 mV (worse of 4.05 ns rise, 3.37 ns fall) | at most 5 ns | 4.05 ns | ss_hot | schematic |
+| DC gain | at least 60 dB | 70.9 dB | ff_hot | schematic |
+| Offset, abs mean + 3 sigma, 30 samples | at most 10 mV | 6.48 mV (sigma 2.15 mV) | ss_hot | schematic |
+| Offset, stretch | at most 6 mV | 6.48 mV, missed | ss_hot | schematic |
+| Supply current, ladder off, iref counted | at most 140 uA | 59.1 uA | tt | schematic |
+| Test-mode count against prediction | within 15% | -2.04% | ss_cold | schematic |
+| Function, typical | 0 errors | 0 (4 of 4 decisions, counts 35 and 46) | tt | schematic |
+| Function, every corner | 0 errors | 0 | all five | schematic |
+| Logic bench failures | 0 | 0 | no corner (RTL) | RTL |
+| Loop less ring period against rise plus fall (own row) | within 15% | 9.1% | ss_cold | schematic |
+| Model delay at 10 mV | within 15% | not built | | model |
+| Reset test, unknown outputs | 0 | not built | | RTL |
+| Flow: routing violations, setup and hold slack | 0, at least 0 ns | not built | | layout |
 
 Every figure above is from the schematic with junction areas and estimated wire loads. No
 block is drawn yet, so no row is extracted and none is signed off. The rows that are not built
