@@ -95,17 +95,8 @@ def sequence_bench(swap_up=21e-9, swap_down=23e-9, step_rise=8e-9, step_fall=7e-
     return time, {name: np.interp(time, points, values) for name, (points, values) in signals.items()}
 
 
-def write_columns(path, time, columns):
-    # The conftest writer pads names to 16 characters, which runs v(xdut.inp_core) into the next name
-    data = np.column_stack([time, *columns.values()])
-    lines = [" " + " ".join(f"{name:<20}" for name in ["time", *columns])]
-    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def write_sequence(path, **options):
-    return write_columns(path, *sequence_bench(**options))
+def write_sequence(write_waveform, path, **options):
+    return write_waveform(path, *sequence_bench(**options))
 
 
 # LOOP FIGURES
@@ -113,9 +104,9 @@ def write_sequence(path, **options):
     "swap_up, swap_down, step_rise, step_fall",
     [(21e-9, 23e-9, 8e-9, 7e-9), (23e-9, 21e-9, 8e-9, 7e-9), (21e-9, 23e-9, 7e-9, 8e-9), (23e-9, 21e-9, 7e-9, 8e-9)],
 )
-def test_loop_figures(tmp_path, swap_up, swap_down, step_rise, step_fall):
+def test_loop_figures(tmp_path, write_waveform, swap_up, swap_down, step_rise, step_fall):
     options = dict(swap_up=swap_up, swap_down=swap_down, step_rise=step_rise, step_fall=step_fall)
-    path = write_sequence(tmp_path / "sequence.txt", **options)
+    path = write_sequence(write_waveform, tmp_path / "sequence.txt", **options)
 
     figures = loop_figures(path, VDD)
 
@@ -131,26 +122,26 @@ def test_loop_figures(tmp_path, swap_up, swap_down, step_rise, step_fall):
 
 
 @pytest.mark.parametrize("cycles", [0, 1])
-def test_loop_too_short(tmp_path, cycles):
+def test_loop_too_short(tmp_path, write_waveform, cycles):
     # One cycle gives two out edges, starting well inside the window
     first = clk_edge(START_CYCLE + 40)
     span = (first, first + cycles * 59e-9 - 1e-9) if cycles else (first, first)
-    path = write_sequence(tmp_path / "sequence.txt", loop_span=span)
+    path = write_sequence(write_waveform, tmp_path / "sequence.txt", loop_span=span)
 
     with pytest.raises(CountError, match=f"gives {2 * cycles} out edges in its window, too few"):
         loop_figures(path, VDD)
 
 
 @pytest.mark.parametrize("ring_period", [0, 700e-9])
-def test_ring_too_slow(tmp_path, ring_period):
-    path = write_sequence(tmp_path / "sequence.txt", ring_period=ring_period)
+def test_ring_too_slow(tmp_path, write_waveform, ring_period):
+    path = write_sequence(write_waveform, tmp_path / "sequence.txt", ring_period=ring_period)
 
     with pytest.raises(CountError, match="ring gives [0-2] rising edges in its window, too few"):
         loop_figures(path, VDD)
 
 
-def test_core_never_swaps(tmp_path):
-    path = write_sequence(tmp_path / "sequence.txt", swapping=False)
+def test_core_never_swaps(tmp_path, write_waveform):
+    path = write_sequence(write_waveform, tmp_path / "sequence.txt", swapping=False)
 
     with pytest.raises(CountError, match="never swap"):
         loop_figures(path, VDD)
@@ -158,14 +149,14 @@ def test_core_never_swaps(tmp_path):
 
 # STEP FIGURES
 @pytest.mark.parametrize("rise, fall", [(8e-9, 7e-9), (7e-9, 8e-9)])
-def test_step_figures(tmp_path, rise, fall):
+def test_step_figures(tmp_path, write_waveform, rise, fall):
     # Taps swap at 100 and 200 ns as in the step bench
     time = np.arange(0, 300e-9, 0.1e-9)
     swaps = [(100e-9, True), (200e-9, False)]
     inp = np.interp(time, *piecewise([(moment, TAP_HIGH if up else TAP_LOW) for moment, up in swaps], TAP_LOW))
     inn = np.interp(time, *piecewise([(moment, TAP_LOW if up else TAP_HIGH) for moment, up in swaps], TAP_HIGH))
     out = np.interp(time, *piecewise([(100e-9 + rise, VDD), (200e-9 + fall, 0.0)], 0.0))
-    path = write_columns(tmp_path / "step.txt", time, {"v(out)": out, "v(xdut.inp_core)": inp, "v(xdut.inn_core)": inn})
+    path = write_waveform(tmp_path / "step.txt", time, {"v(out)": out, "v(xdut.inp_core)": inp, "v(xdut.inn_core)": inn})
 
     figures = step_figures(path, VDD)
 
