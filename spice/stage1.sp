@@ -13,9 +13,10 @@ XM5G tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=
 XM5H tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * INPUT PAIR
-* W/L = 100 at L = 0.5 puts 20 uA in moderate inversion (IC 1.8, gm/ID 15.7 from the tables),
-* and W*L = 25 um2 keeps the pair's offset sigma at 1.66 mV. The well goes to vdd, not the tail: its body effect
-* lifts the tail, which keeps the pair saturated with its gates at 0 V at the hot corners.
+* W/L = 100 at L = 0.5 puts 20 uA in moderate inversion (IC 1.8, gm/ID 15.7 from the
+* tables), and W*L = 25 um2 keeps the pair's offset sigma at 1.66 mV. The well goes to vdd,
+* not the tail: its body effect lifts the tail, which keeps the pair saturated with its gates
+* at 0 V at the hot corners.
 XM1 n1 inp tail vdd sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
 XM2 out1 inn tail vdd sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
 
