@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 CONFIG := signoff/zcd.toml
@@ -6,9 +7,9 @@ CONFIG := signoff/zcd.toml
 RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_osc_counter.sv
 VVP := build/rtl/zcd_test.vvp
 
-.PHONY: all rtl tables setup function test pytest signoff clean logic-bench
+.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench
 
-all: rtl
+all: rtl layout
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -16,6 +17,24 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s zcd_test $(RTL)
+
+# LAYOUT
+# One Magic script a drawn block, run in a folder of its own so that device cells never mix
+DRAWN := stage1 stage2 bias_bank
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS written for $*" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py --out doc $(DRAWN:%=build/layout/%.gds)
 
 # SIZING TABLES
 tables:
@@ -26,7 +45,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # MAIN JOB
-function: rtl
+function: rtl layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # TESTS
@@ -34,7 +53,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole, and the open items are printed either way
-signoff: rtl
+signoff: rtl layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		$(SIGNOFF) run $$config || status=1; \

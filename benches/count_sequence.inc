@@ -1,3 +1,4 @@
+.include ../spice/comparator.sp
 .include whole_circuit.inc
 
 * PINS AND START

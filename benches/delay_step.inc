@@ -8,9 +8,9 @@ VDD vdd 0 {vdd}
 IREF vdd iref 10u
 
 * INPUTS
-* -100 mV held, step to +od, then +100 mV held, step to -od, all at common mode 0 V
-VSP srcp 0 pwl(0 -50m {hold} -50m {hold+edge} {od/2} {2*hold} {od/2} {2*hold+edge} 50m {3*hold} 50m {3*hold+edge} {-od/2} {4*hold} {-od/2})
-VSN srcn 0 pwl(0 50m {hold} 50m {hold+edge} {-od/2} {2*hold} {-od/2} {2*hold+edge} -50m {3*hold} -50m {3*hold+edge} {od/2} {4*hold} {od/2})
+* -100 mV held, step to +od, then +100 mV held, step to -od, all about the common mode cm
+VSP srcp 0 pwl(0 {cm-50m} {hold} {cm-50m} {hold+edge} {cm+od/2} {2*hold} {cm+od/2} {2*hold+edge} {cm+50m} {3*hold} {cm+50m} {3*hold+edge} {cm-od/2} {4*hold} {cm-od/2})
+VSN srcn 0 pwl(0 {cm+50m} {hold} {cm+50m} {hold+edge} {cm-od/2} {2*hold} {cm-od/2} {2*hold+edge} {cm-50m} {3*hold} {cm-50m} {3*hold+edge} {cm+od/2} {4*hold} {cm+od/2})
 RSP srcp inp 1k
 RSN srcn inn 1k
 

@@ -1,4 +1,5 @@
 * function: decisions on inductor-current ramps, then one test sequence
+.include ../spice/comparator.sp
 .include whole_circuit.inc
 
 * SWITCH-NODE RAMPS

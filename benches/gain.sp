@@ -1,6 +1,7 @@
-* gain: DC gain of the two stages and the saturation margins, common mode 0 V
+* gain: DC gain of the two stages and the headroom with the inputs at 0 V
 .include ../spice/comparator.sp
 .include ../spice/zcd.sp
+.param cm=0
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -8,8 +9,9 @@ IREF vdd iref 10u
 
 * INPUTS
 VD diff 0 0
-ESP srcp 0 diff 0 0.5
-ESN srcn 0 diff 0 -0.5
+VCM common 0 {cm}
+ESP srcp common diff 0 0.5
+ESN srcn common diff 0 -0.5
 RSP srcp inp 1k
 RSN srcn inn 1k
 
@@ -22,15 +24,15 @@ XL8 out 0 0 vdd vdd load8 sky130_fd_sc_hd__inv_8
 XLR ring 0 0 vdd vdd load_ring sky130_fd_sc_hd__inv_1
 
 .control
-* SATURATION MARGINS, GATES AT 0 V
+* HEADROOM, GATES AT 0 V
+* Node voltages only, since device probes do not survive extraction. The saturation margins
+* against V_DSsat are printed by the schematic run of the crossings.
 op
-let margin_m1_mv = 1000*(v(xdut.xcmp.x1.tail) - v(xdut.xcmp.x1.n1) - abs(@m.xdut.xcmp.x1.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let margin_m2_mv = 1000*(v(xdut.xcmp.x1.tail) - v(xdut.xcmp.out1) - abs(@m.xdut.xcmp.x1.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
-let margin_m5_mv = 1000*(v(vdd) - v(xdut.xcmp.x1.tail) - abs(@m.xdut.xcmp.x1.xm5a.msky130_fd_pr__pfet_01v8[vdsat]))
-let margin_nbias_mv = 1000*(v(iref) - abs(@m.xdut.xbias.xmn0.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_nleg_mv = 1000*(v(xdut.pbias) - abs(@m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_pbias_mv = 1000*(v(vdd) - v(xdut.pbias) - abs(@m.xdut.xbias.xmp0a.msky130_fd_pr__pfet_01v8[vdsat]))
-print margin_m1_mv margin_m2_mv margin_m5_mv margin_nbias_mv margin_nleg_mv margin_pbias_mv
+let headroom_m1_mv = 1000*(v(xdut.xcmp.x1.tail) - v(xdut.xcmp.x1.n1))
+let headroom_m2_mv = 1000*(v(xdut.xcmp.x1.tail) - v(xdut.xcmp.out1))
+let headroom_m5_mv = 1000*(v(vdd) - v(xdut.xcmp.x1.tail))
+let pbias_v = v(xdut.pbias)
+print headroom_m1_mv headroom_m2_mv headroom_m5_mv pbias_v
 
 * TRANSFER TO OUT2
 dc vd -5m 5m 10u

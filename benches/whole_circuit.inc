@@ -1,4 +1,3 @@
-.include ../spice/comparator.sp
 .include ../spice/zcd.sp
 .include zcd_logic.inc
 

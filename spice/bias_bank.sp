@@ -16,6 +16,4 @@ XMP0B pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 p
 
 * WIRE LOADS
 * Bias lines run to both stages, the ladder and the swap path
-CWN nbias vss 8f
-CWP pbias vss 12f
 .ends bias_bank

@@ -1,5 +1,5 @@
 * Input switch: pin gates, tap gates swapped by out, and the swap delay
-.subckt input_switch vdd vss inp inn tap_high out test_mode ring_mode pbias nbias inp_core inn_core ring
+.subckt input_switch vdd vss inp inn tap_high out test_mode ring_mode pbias inp_core inn_core ring
 
 * LOCAL INVERTERS
 XMTN test_mode_b test_mode vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

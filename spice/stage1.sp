@@ -25,8 +25,31 @@ XM2 out1 inn tail vdd sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd
 XM3 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 XM4 out1 n1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
+* LOW CLAMP REPLICA
+* MR runs at a twentieth of M4's current density, so clamp_ref sits a subthreshold step
+* below the stage-2 trip and follows it over the corners. MCR is eight units of the clamp.
+XMRU clamp_gate pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMCR clamp_gate clamp_gate clamp_ref vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=28.6 ps=35.7
+XMR clamp_ref clamp_ref vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=10 ad=4.35 as=5.22 pd=35.8 ps=43.0
+
+* LOW CLAMP
+* One unit of the replica, so out1 stops about 0.4 V under the trip after a held negative
+* overdrive and carries a few nA at the trip. Its drain is the tail: the held current is taken
+* from the pair and adds nothing to the supply.
+XMC tail clamp_gate out1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* HIGH CLAMP REPLICA
+* MRH runs well above M4's density, so high_ref sits above the trip. MNS mirrors MR and takes
+* half of MPU's current through MPR, which is two units of the high clamp.
+XMPU high_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMRH high_ref high_ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPR high_gate high_gate high_ref vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMNS high_gate clamp_ref vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=5 ad=2.61 as=2.61 pd=20.5 ps=20.5
+
+* HIGH CLAMP
+* Its drain is n1, so the held current keeps the mirror near balance for the next falling
+* edge, and at balance out1 equals n1 and the clamp carries nothing.
+XMCP n1 high_gate out1 vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * WIRE LOADS
-CWT tail vss 6f
-CWN n1 vss 3f
-CWO out1 vss 3f
 .ends stage1

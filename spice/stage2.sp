@@ -12,5 +12,4 @@ XM7A out2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=
 XM7B out2 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * WIRE LOAD
-CWO out2 vss 2f
 .ends stage2

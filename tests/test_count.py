@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import zcd.count
 from zcd.count import CountError, loop_figures, main, predict, step_figures
+from zcd.waveform import WaveformError
+
+CASES = Path(__file__).parent / "cases"
 
 VDD = 1.8
 STEP = 5e-9             # plus every corner of the piecewise-linear signals
@@ -145,6 +150,32 @@ def test_core_never_swaps(tmp_path, write_waveform):
 
     with pytest.raises(CountError, match="never swap"):
         loop_figures(path, VDD)
+
+
+def test_missing_sequence_waveform(tmp_path):
+    with pytest.raises(WaveformError, match="file not found"):
+        loop_figures(tmp_path / "sequence.txt", VDD)
+
+
+def test_sequence_without_a_column(tmp_path, write_waveform):
+    path = write_sequence(write_waveform, tmp_path / "sequence.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line.replace("v(ring)", "v(rung)") for line in lines) + "\n")
+
+    with pytest.raises(WaveformError, match="column 'v\\(ring\\)' is missing"):
+        loop_figures(path, VDD)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled.dat", "is not a number"),
+    ("short_row.dat", "values where the header names"),
+    ("empty.dat", "file is empty"),
+])
+def test_garbled_waveforms(case, message):
+    with pytest.raises(WaveformError, match=message):
+        loop_figures(CASES / case, VDD)
+    with pytest.raises(WaveformError, match=message):
+        step_figures(CASES / case, VDD)
 
 
 # STEP FIGURES

@@ -115,6 +115,11 @@ def test_worse_edge_either_order(rise, fall):
     assert figures["rise_ns"] == pytest.approx(rise * 1e9, rel=1e-4)
     assert figures["fall_ns"] == pytest.approx(fall * 1e9, rel=1e-4)
     assert figures["delay_ns"] == pytest.approx(9.0, rel=1e-4)
+    assert figures["edge_mismatch_pct"] == pytest.approx(100 * (9 / 7 - 1), rel=1e-3)
+
+
+def test_equal_edges_match():
+    assert delays(*bench(7e-9, 7e-9))["edge_mismatch_pct"] == pytest.approx(0.0, abs=0.05)
 
 
 @pytest.mark.parametrize("first, second", [(5e-9, 6e-9), (6e-9, 5e-9)])
@@ -194,7 +199,7 @@ def test_command_line(tmp_path, write_waveform):
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["rise_ns", "fall_ns", "delay_ns"]
+    assert [line.split(" = ")[0] for line in lines] == ["rise_ns", "fall_ns", "delay_ns", "edge_mismatch_pct"]
     assert all(re.fullmatch(r"\w+ = \d+\.\d{4}", line) for line in lines)
     assert lines[2] == "delay_ns = 9.0000"
 
@@ -206,14 +211,14 @@ def test_command_line_options(tmp_path, write_waveform, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
     assert main(["delay.dat", "--diff", "v(diff)", "--out", "out"]) == 0
-    assert capsys.readouterr().out == "rise_ns = 9.0000\nfall_ns = 7.0000\ndelay_ns = 9.0000\n"
+    assert capsys.readouterr().out == "rise_ns = 9.0000\nfall_ns = 7.0000\ndelay_ns = 9.0000\nedge_mismatch_pct = 28.5714\n"
 
 
 def test_command_line_prefix(tmp_path, write_waveform, capsys):
     path = bench_file(tmp_path / "delay.dat", write_waveform, rise=7e-9, fall=9e-9)
 
     assert main([str(path), "--vdd", "1.8", "--prefix", "core_"]) == 0
-    assert capsys.readouterr().out == "core_rise_ns = 7.0000\ncore_fall_ns = 9.0000\ncore_delay_ns = 9.0000\n"
+    assert capsys.readouterr().out == "core_rise_ns = 7.0000\ncore_fall_ns = 9.0000\ncore_delay_ns = 9.0000\ncore_edge_mismatch_pct = 28.5714\n"
 
 
 @pytest.mark.parametrize(

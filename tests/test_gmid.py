@@ -168,11 +168,14 @@ def test_delay_monotone_in_overdrive(design):
         assert all(a > b for a, b in zip(delays, delays[1:]))
 
 
-def test_edges_differ_and_slow_edge_is_rising(design):
+def test_edges_start_from_the_held_levels(design):
     rising, falling = design.edges
     assert rising.name == "out rising" and falling.name == "out falling"
-    assert rising.swing1 > falling.swing1
-    assert design.delay(rising, 10e-3)["t_d"] > design.delay(falling, 10e-3)["t_d"]
+    assert rising.out1_start == sizing.HELD_OUT1_TT["low"]
+    assert falling.out1_start == sizing.HELD_OUT1_TT["high"]
+    assert rising.swing1 == pytest.approx(design.balance - rising.out1_start)
+    assert falling.swing1 == pytest.approx(falling.out1_start - design.balance)
+    assert design.delay(rising, 10e-3)["t_d"] < design.delay(rising, 5e-3)["t_d"]
 
 
 def test_report_prints_figures(design):

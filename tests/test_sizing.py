@@ -14,7 +14,7 @@ DEVICE_LINE = re.compile(
     r"\s+W=(?P<width>[\d.]+)\s+L=(?P<length>[\d.]+)\s+nf=(?P<fingers>\d+)",
     re.MULTILINE,
 )
-INSTANCE = re.compile(r"^(?P<base>M\d+|M[NP]\d)[A-Z]?$")
+INSTANCE = re.compile(r"^(?P<base>M\d+|M[NP]\d|MRU|MPU|MRH|MNS|MR)[A-Z]?$")
 SIZE_ROW = re.compile(
     r"^(?P<name>.+?)\s+(?P<model>[np]fet_01v8)\s+(?P<length>[\d.]+)\s+(?P<computed>[\d.]+)"
     r"\s+(?P<width>[\d.]+)\s+(?P<fingers>\d+)\s+(?P<units>\d+)\s"
@@ -32,6 +32,11 @@ ROWS = {
     "MN0": "MN diode",
     "MN1": "MN leg",
     "MP0": "MP diode",
+    "MR": "MR",
+    "MNS": "MNS",
+    "MRH": "MRH",
+    "MRU": "MRU",
+    "MPU": "MPU",
 }
 
 

@@ -126,7 +126,14 @@ def worst_delays(edges):
     if not falls:
         raise DelayError("no downward input step through zero, so no falling delay")
     rise, fall = float(max(rises)), float(max(falls))
-    return {"rise_ns": rise * 1e9, "fall_ns": fall * 1e9, "delay_ns": max(rise, fall) * 1e9}
+    if min(rise, fall) <= 0:
+        raise DelayError("a delay is not positive, so the edges cannot be compared")
+    return {
+        "rise_ns": rise * 1e9,
+        "fall_ns": fall * 1e9,
+        "delay_ns": max(rise, fall) * 1e9,
+        "edge_mismatch_pct": 100 * (max(rise, fall) / min(rise, fall) - 1),
+    }
 
 
 def measure_file(path, vdd, inp="v(inp)", inn="v(inn)", out="v(out)", diff=None):

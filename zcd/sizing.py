@@ -18,9 +18,12 @@ WIRE_OUT2 = 2e-15
 LOAD = 50e-15
 FINGER_MAX_UM = 5.0
 
-# tt schematic simulations of the drawn netlist, for comparison only
-SIMULATED_TT = {"gain_db": 76.5, "rise10_ns": 8.97, "fall10_ns": 7.54, "delay100_ns": 3.27, "idd_ua": 59.0}
-SIMULATED_SS_HOT_RISE10_NS = 10.8  # ss, 125 C, 1.62 V
+# tt schematic simulations of the drawn netlist (signoff sim ... --schematic), for comparison,
+# and the held levels of out1, which the clamps set, from the cout1 bench at tt
+SIMULATED_TT = {"gain_db": 76.2, "rise10_ns": 5.46, "fall10_ns": 6.31, "delay100_ns": 2.73, "idd_ua": 79.0,
+                "cout1_rise_ff": 25.4, "cout1_fall_ff": 46.7}
+SIMULATED_SS_HOT_RISE10_NS = 7.46  # ss, 125 C, 1.62 V
+HELD_OUT1_TT = {"low": 0.415, "high": 1.121}
 
 # Kit threshold matching constants in mV um, used when a table does not carry its own
 AVT_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
@@ -227,6 +230,7 @@ class Targets:
     input_lag: float = 0.7e-9
     wiring_delay: float = 1e-9
     minimum_length: float = 0.5
+    replica_density: float = 1 / 20  # MR against M4, which sets the low clamp's distance from the trip
 
 
 # PMOS sources outside the comparator, all off in normal mode
@@ -296,6 +300,18 @@ def size(tables, targets=None):
     width6 = round(scale * mirror.width, 2)
     devices["M6"] = at_density("M6", nfet, width6, mirror.length, targets.stage2,
                                computed=scale * mirror.computed)
+
+    # out1 clamp replicas. MR and MNS are made of the mirror's finger so that they follow M4.
+    # MRH, the high clamp's reference, was set in simulation and is longer than the tables go.
+    finger = mirror.width / mirror.fingers
+    replica = targets.unit_current
+    width_r = finger * round(replica / (branch / mirror.width) / targets.replica_density / finger)
+    devices["MR"] = at_density("MR", nfet, width_r, mirror.length, replica, computed=width_r, nf=round(width_r / finger))
+    devices["MNS"] = at_density("MNS", nfet, width_r / 2, mirror.length, replica / 2, computed=width_r / 2,
+                                nf=round(width_r / finger / 2))
+    devices["MRH"] = Device("MRH", "nfet_01v8", 0.42, 3.0, replica / 2, {}, 1, 1, 0.42)
+    devices["MRU"] = pmos_source("MRU", pfet, targets, targets.unit_current)
+    devices["MPU"] = pmos_source("MPU", pfet, targets, targets.unit_current)
 
     # PMOS sources
     devices["M5"] = pmos_source("M5", pfet, targets, targets.tail)
@@ -377,12 +393,12 @@ class Design:
         self.gds2 = m6.gds + m7.gds
         self.a2 = m6.gm / self.gds2
 
-        # out1 levels with the inputs at 0 V. High clip: M2 takes the whole tail, so out1 rises
-        # to the pair's source. Low clip: M4 pulls out1 to vss.
+        # out1 levels after a held overdrive. The clamps set them, so they are taken from the
+        # tt simulation rather than from the tables.
         self.balance = mirror.vgs
         self.source = pair.vgs
-        self.out1_high = pfet.at_density(pair.length, self.targets.tail / pair.width)["vgs"]
-        self.out1_low = 0.0
+        self.out1_high = HELD_OUT1_TT["high"]
+        self.out1_low = HELD_OUT1_TT["low"]
 
         # out2 load
         inverter_gate = sum(
@@ -401,6 +417,13 @@ class Design:
         on_n = devices["MN inv"].point["id_w"] * devices["MN inv"].width
         on_p = devices["MP inv"].point["id_w"] * devices["MP inv"].width
         self.m6_peak = nfet.at_vgs(m6.length, self.out1_high)["id_w"] * m6.total_width
+
+        # The clamps' source junctions and overlaps, off near the trip. The tables hold no lvt
+        # device, so the standard flavours' junction and overlap per width stand in.
+        self.clamp_c = sum(
+            (table.at_vgs(length, 0.3)["cdb_w"] + table.at_vgs(length, 0.3)["cgd_w"]) * width
+            for table, length, width in ((nfet, 0.5, 3.0), (pfet, 0.35, 2.0))
+        )
 
         # edges, named by out: out rising needs out1 rising, out2 falling, inverter pull-up
         rising = self.balance - self.out1_low
@@ -421,6 +444,7 @@ class Design:
             "Cdb4": mirror.cdb,
             "Cgd2": pair.cgd,
             "Cgd4": mirror.cgd,
+            "clamps, off": self.clamp_c,
             "wire": WIRE_OUT1,
         }
 
@@ -468,6 +492,11 @@ def rules(design):
         "M1/M2": f"W/L {t.pair_ratio:g}, W*L >= {t.pair_area:g} um2",
         "M3/M4": f"Vov {t.mirror_overdrive:g} V, shortest L with W*L >= {t.mirror_area:g} um2",
         "M6": "(W/L)4 I_2/I_4, on the drawn M4",
+        "MR": f"{1 / t.replica_density:.0f} times under M4's density, in M4 fingers",
+        "MNS": "half of MR, in M4 fingers",
+        "MRH": "set in simulation, high clamp reference",
+        "MRU": unit,
+        "MPU": unit,
         "M5": unit,
         "M7": unit,
         "MP diode": unit,
@@ -503,7 +532,7 @@ def operating_table(design):
     lines.append(f"{'device':<10}{'W um':>7}{'W/L':>7}{'ID uA':>7}{'gm/ID':>7}{'gm uS':>8}{'gds uS':>8}"
                  f"{'Vov V':>7}{'Vdsat V':>8}")
     for device in design.devices.values():
-        if device.current == 0:
+        if device.current == 0 or not device.point:
             continue
         lines.append(
             f"{device.name:<10}{device.total_width:>7.2f}{device.ratio:>7.1f}{device.current * 1e6:>7.1f}"
@@ -529,7 +558,7 @@ def units_table(design):
     unit = d["M5"]
     lines = [f"PMOS UNIT (pfet_01v8 W = {unit.width:g} um, L = {unit.length:g} um at {t.unit_current * 1e6:g} uA)"]
     lines.append(f"{'source':<13}{'units':>6}{'ID uA':>7}{'unit Vov V':>12}  limit {t.source_limit:g} V")
-    sources = [d["M5"], d["M7"], d["MP diode"], *design.test_sources]
+    sources = [d["M5"], d["M7"], d["MP diode"], d["MRU"], d["MPU"], *design.test_sources]
     for source in sources:
         ok = source.overdrive <= t.source_limit
         lines.append(f"{source.name:<13}{source.units:>6}{source.current * 1e6:>7.1f}"
@@ -567,8 +596,8 @@ def report(design):
     lines.append(f"V_SD5 - V_SDsat5 = {VDD - design.source - d['M5'].vdsat:.3f} V")
     lines.append("Both margins take V_S at V_SB = 0. The vdd well tie raises V_S, which widens the")
     lines.append("pair's margin and narrows M5's.")
-    supply = t.tail + t.stage2 + t.reference
-    lines.append(f"supply at vdd, iref not counted = {supply * 1e6:.0f} uA")
+    supply = t.tail + t.stage2 + t.reference + 2 * t.unit_current
+    lines.append(f"supply at vdd with out high, clamp replicas included, iref not counted = {supply * 1e6:.0f} uA")
     lines.append("")
 
     sigma_pair, sigma_mirror, sigma = design.offset_sigma()
@@ -594,11 +623,11 @@ def report(design):
         lines.append(f"{item:<22}" + "".join(f"{edge.c_out1[item] * 1e15:>13.2f}" for edge in edges))
     lines.append(f"{'C_out1':<22}" + "".join(f"{sum(e.c_out1.values()) * 1e15:>13.2f}" for e in edges)
                  + f"   (budget {t.cout1_budget * 1e15:.0f} fF)")
-    lines.append(f"{'dV1 clipped to bal.':<22}" + "".join(f"{e.swing1:>13.3f}" for e in edges) + "   V")
+    lines.append(f"{'dV1 held to balance':<22}" + "".join(f"{e.swing1:>13.3f}" for e in edges) + "   V")
     lines.append(f"{'tau1 = C_out1/(gds2+gds4)':<22}" + "".join(f"{design.tau1(e) * 1e9:>10.2f} ns" for e in edges))
     lines.append(f"{'SR1 = I_tail/C_out1':<22}" + "".join(f"{design.sr1(e) * 1e-9:>8.3f} V/ns" for e in edges))
-    lines.append(f"out1 levels: low clip {design.out1_low:.2f} V, balance {design.balance:.3f} V, "
-                 f"high clip {design.out1_high:.3f} V")
+    lines.append(f"out1 levels: low held {design.out1_low:.3f} V, balance {design.balance:.3f} V, "
+                 f"high held {design.out1_high:.3f} V (held levels from the tt cout1 bench)")
     lines.append("")
 
     c_out2 = sum(design.c_out2.values())
@@ -652,20 +681,26 @@ def comparison(design):
     sim = SIMULATED_TT
     rising, falling = (design.delay(edge, 10e-3)["t_d"] * 1e9 for edge in design.edges)
     delay100 = worst_delay(design, 100e-3) * 1e9
-    supply = (t.tail + t.stage2 + t.reference) * 1e6
+    supply = (t.tail + t.stage2 + t.reference + 2 * t.unit_current) * 1e6
+    c_rise, c_fall = (sum(edge.c_out1.values()) * 1e15 for edge in design.edges)
 
     def error(estimate, simulated):
         percent = round(100 * (estimate / simulated - 1))
         return f"{percent:+d}%" if percent else "0%"
 
     return wrap(
-        f"The tt schematic simulations of these sizes gave {sim['gain_db']:g} dB of DC gain, "
+        f"The tt schematic simulations of the drawn netlist gave {sim['gain_db']:g} dB of DC gain, "
         f"{sim['rise10_ns']:g} ns rising and {sim['fall10_ns']:g} ns falling at 10 mV, "
-        f"{sim['delay100_ns']:g} ns at 100 mV and {sim['idd_ua']:g} uA from vdd, and the 10 mV rise "
+        f"{sim['delay100_ns']:g} ns at 100 mV and {sim['idd_ua']:g} uA from vdd with iref, and the 10 mV rise "
         f"took {SIMULATED_SS_HOT_RISE10_NS:g} ns at ss, 125 C, 1.62 V. The estimates here are "
         f"{db(design.a1 * design.a2):.1f} dB, {rising:.2f} ns ({error(rising, sim['rise10_ns'])}), "
         f"{falling:.2f} ns ({error(falling, sim['fall10_ns'])}), "
-        f"{delay100:.2f} ns ({error(delay100, sim['delay100_ns'])}) and {supply:.0f} uA. "
+        f"{delay100:.2f} ns ({error(delay100, sim['delay100_ns'])}) and {supply:.0f} uA without it. "
+        f"The cout1 bench, which integrates out1's small-signal capacitance over each swing at tt, "
+        f"gives {sim['cout1_rise_ff']:g} fF rising and {sim['cout1_fall_ff']:g} fF falling against "
+        f"{c_rise:.1f} and {c_fall:.1f} fF itemised here. The itemised Cgs6 is M6 in saturation, "
+        f"while below the trip M6 is nearly off, and the falling swing starts with M2 in triode, "
+        f"whose channel then loads out1. "
         f"Note that t_d leaves out the input switch and the 1 kOhm sources that the simulated "
         f"delays include. These figures are a sanity check, not a limit."
     )
@@ -679,8 +714,9 @@ def findings(design):
         ("pair W/L 90 to 100", 90 <= pair.ratio <= 100 + 1e-9),
         ("pair W*L >= 25 um2", pair.area >= t.pair_area - 1e-9),
         ("mirror W*L >= 6 um2", mirror.area >= t.mirror_area - 1e-9),
-        (f"PMOS unit Vov <= {t.source_limit:g} V (M5, M7, diode, ladder copy, ramps)",
-         all(s.overdrive <= t.source_limit for s in (d["M5"], d["M7"], d["MP diode"], *design.test_sources))),
+        (f"PMOS unit Vov <= {t.source_limit:g} V (M5, M7, diode, clamp replicas, ladder copy, ramps)",
+         all(s.overdrive <= t.source_limit for s in (d["M5"], d["M7"], d["MP diode"], d["MRU"], d["MPU"],
+                                                     *design.test_sources))),
         (f"NMOS bias Vov <= {t.bias_limit:g} V", max(d["MN diode"].overdrive, d["MN leg"].overdrive) <= t.bias_limit),
         (f"A1 >= {t.gain1_db:.0f} dB", db(design.a1) >= t.gain1_db),
         (f"A2 >= {t.gain2_db:.0f} dB", db(design.a2) >= t.gain2_db),

@@ -1,0 +1,411 @@
+load stage1
+
+proc area {x1 y1 x2 y2} {
+    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc centred {layer x y half_w half_h} {
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Via1 on a vertical strip (tall pad) or on a horizontal bar (wide pad)
+proc via1 {x y {on strip}} {
+    if {$on eq "strip"} {
+        centred metal1 $x $y 0.13 0.16
+    } else {
+        centred metal1 $x $y 0.17 0.13
+    }
+    centred metal2 $x $y 0.16 0.16
+    centred via1 $x $y 0.13 0.13
+}
+
+# Via2 onto a metal3 trunk, with metal2 overhanging along the line
+proc via2 {x y} {
+    centred metal2 $x $y 0.19 0.16
+    centred via2 $x $y 0.14 0.14
+    centred metal3 $x $y 0.2 0.2
+}
+
+proc stack {x y {on strip}} {
+    via1 $x $y $on
+    via2 $x $y
+}
+
+proc hline {y x1 x2} {
+    rect metal2 [expr {min($x1, $x2) - 0.16}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.16}] [expr {$y + 0.15}]
+}
+
+proc trunk {x y1 y2} {
+    rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+# Generate a device cell once, then place copies with their origin on x y
+proc unit {device params} {
+    box values 0um 0um 0um 0um
+    magic::gencell sky130::$device proto {*}$params
+    set cell [instance list celldef proto]
+    select cell proto
+    delete
+    return $cell
+}
+
+proc put {cell name x y} {
+    box values 0um 0um 0um 0um
+    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+    select clear
+}
+
+# Source and drain metal, 0.23 um wide, from y1 to y2
+proc strip {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+}
+
+# FLOORPLAN
+# Rings on their centre lines, 0.265 um in from the block's sides
+set width 24.0
+set ring_west 0.265
+set ring_east [expr {$width - 0.265}]
+set vss_y 0.25
+set pring_top 13.0
+set nring_bottom 13.5
+set vdd_y 34.75
+set vss_bar {4.8 5.2}            ;# between the mirror and replica rows
+
+# Row origins (gate centre as the generator draws it)
+set y_mirror 2.9                ;# s3 spans the out1 pin height
+set y_mrh 2.0
+set y_replica 7.1               ;# MR and MNS
+set y_low 10.9                  ;# MC and MCR
+set y_pair_bottom 17.6
+set y_high 19.5                 ;# MCP and MPR
+set y_pair_top 23.56
+set y_units 31.1
+
+# Columns
+set x_pair 9.0
+set x_mirror 13.95              ;# mirror centre strip (M4 drain)
+set x_replica 12.0
+set x_mc 13.9
+set x_mrh 20.97
+set x_unit0 1.825
+set x_high0 16.6
+
+# Metal3 trunks
+set x_inp 2.2
+set x_inn 2.9
+set x_tail 9.0
+set x_out1 14.55
+set x_n1 16.53                  ;# above the mirror's s5
+set x_high_gate 18.3
+set x_pbias 17.5
+set x_clamp_gate 19.12
+set x_high_ref 20.97
+
+# Pins level with stage 2's when the two blocks abut bottom to bottom
+set out1_y 4.04
+set pbias_y 5.525
+
+proc unit_x {k} {expr {$::x_unit0 + $k * 1.85}}
+proc low_x {k} {expr {$::x_mc + ($k - 5) * 1.35}}
+proc high_x {k} {expr {$::x_high0 + $k * 1.2}}
+proc pair_strip {k} {expr {$::x_pair + ($k - 6) * 0.79}}
+proc pair_gate {k} {expr {$::x_pair + ($k - 5.5) * 0.79}}
+proc mirror_strip {k} {expr {$::x_mirror + ($k - 3) * 1.29}}
+proc replica_strip {k} {expr {$::x_replica + ($k - 8.5) * 1.29}}
+proc replica_gate {k} {expr {[replica_strip $k] + 0.645}}
+
+# DEVICES
+set unit_cell [unit sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 1 guard 0 topc 0 botc 1}]
+set pair_up [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 1 botc 0 viadrn +30}]
+set pair_down [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 0 botc 1 viadrn -30}]
+set high_cell [unit sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 guard 0 topc 1 botc 0}]
+set low_cell [unit sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.5 nf 1 guard 0 topc 1 botc 0}]
+set mirror_cell [unit sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 topc 1 botc 0}]
+set replica_cell [unit sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 17 guard 0 topc 1 botc 0}]
+set mrh_cell [unit sky130_fd_pr__nfet_01v8 {w 0.42 l 3 nf 1 guard 0 topc 1 botc 0}]
+
+# Unit array: dummy, eight tail units, MRU, MPU, dummy
+foreach k {0 1 2 3 4 5 6 7 8 9 10 11} name {mp_dummy_west m5a m5b m5c m5d m5e m5f m5g m5h mru mpu mp_dummy_east} {
+    put $unit_cell $name [unit_x $k] $y_units
+}
+put $pair_up m12_top $x_pair $y_pair_top
+put $pair_down m12_bottom $x_pair $y_pair_bottom
+foreach k {0 1 2 3 4} name {mh_dummy_west mpr_west mcp mpr_east mh_dummy_east} {
+    put $high_cell $name [high_x $k] $y_high
+}
+foreach k {0 1 2 3 4 5 6 7 8 9 10} name {ml_dummy_west mcr1 mcr2 mcr3 mcr4 mc mcr5 mcr6 mcr7 mcr8 ml_dummy_east} {
+    put $low_cell $name [low_x $k] $y_low
+}
+put $replica_cell mr_mns $x_replica $y_replica
+put $mirror_cell m34 $x_mirror $y_mirror
+put $mrh_cell mrh $x_mrh $y_mrh
+
+# WELL AND GUARD RINGS
+# The kit's helpers take the box as the ring's centre line and draw li1 only.
+area $ring_west $nring_bottom $ring_east $vdd_y
+sky130::nwell_draw
+area $ring_west $vss_y $ring_east $pring_top
+sky130::subconn_guard_draw
+
+# RAILS AND RING TIES
+rect metal1 0 [expr {$vss_y - 0.25}] $width [expr {$vss_y + 0.25}]
+rect metal1 0 [expr {$vdd_y - 0.25}] $width [expr {$vdd_y + 0.25}]
+rect mcon [expr {$ring_west + 0.3}] [expr {$vss_y - 0.085}] [expr {$ring_east - 0.3}] [expr {$vss_y + 0.085}]
+rect mcon [expr {$ring_west + 0.3}] [expr {$vdd_y - 0.085}] [expr {$ring_east - 0.3}] [expr {$vdd_y + 0.085}]
+
+# The p-tap ring's sides carry vss up to the bar under the replica row.
+foreach x [list $ring_west $ring_east] {
+    rect metal1 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [lindex $vss_bar 1]
+    rect mcon [expr {$x - 0.085}] [expr {$vss_y + 0.3}] [expr {$x + 0.085}] [lindex $vss_bar 1]
+}
+rect metal1 [expr {$ring_west - 0.2}] [lindex $vss_bar 0] [expr {$ring_east + 0.2}] [lindex $vss_bar 1]
+
+# UNIT ARRAY
+# Sources rise to vdd, gates join on the pbias bar below the row.
+set unit_bottom [expr {$y_units - 2.82}]
+set unit_top [expr {$y_units + 3.18}]
+set pbias_bar [list [expr {$y_units - 3.255}] [expr {$y_units - 3.025}]]
+set pbias_bar_y [expr {$y_units - 3.14}]
+foreach k {0 1 2 3 4 5 6 7 8 9 10 11} {
+    strip [expr {[unit_x $k] - 0.645}] $unit_top $vdd_y
+}
+foreach k {0 11} {
+    rect metal1 [expr {[unit_x $k] - 0.76}] [lindex $pbias_bar 0] [expr {[unit_x $k] + 0.76}] [expr {$unit_bottom + 0.3}]
+}
+rect metal1 [expr {[unit_x 1] - 0.48}] [lindex $pbias_bar 0] [expr {[unit_x 10] + 0.48}] [lindex $pbias_bar 1]
+
+set tail_unit_y 30.0
+hline $tail_unit_y [expr {[unit_x 1] + 0.645}] [expr {[unit_x 8] + 0.645}]
+foreach k {1 2 3 4 5 6 7 8} {
+    via1 [expr {[unit_x $k] + 0.645}] $tail_unit_y
+}
+via2 $x_tail $tail_unit_y
+
+# MRU and MPU drains drop onto their trunks
+foreach k {9 10} x [list $x_clamp_gate $x_high_ref] {
+    via1 [expr {[unit_x $k] + 0.645}] 29.5
+    rect metal2 [expr {$x - 0.15}] 29.34 [expr {$x + 0.15}] 30.66
+    via2 $x 30.5
+}
+
+# INPUT PAIR
+# Rows D AA BB AA BB AA D over D BB AA BB AA BB D (A = M1, B = M2, D = dummy). Odd and
+# outer strips are the tail, and each drain strip serves two fingers of one device.
+# Drain metal covers only the 30% of each strip that faces the other row, to keep n1 and
+# out1 away from the tail strips and the gates. The tail lines run outside that band.
+# Each dummy's gate is tied to its outer tail strip, because signoff's LVS drops a dummy only
+# when its gate, source and drain share one net. It carries no current.
+set rows {
+    top {A A B B A A B B A A}
+    bottom {B B A A B B A A B B}
+}
+set pad_y(top) [list [expr {$y_pair_top + 2.525}] [expr {$y_pair_top + 2.755}]]
+set pad_y(bottom) [list [expr {$y_pair_bottom - 2.755}] [expr {$y_pair_bottom - 2.525}]]
+set drain_metal(top) [list [expr {$y_pair_top - 2.595}] [expr {$y_pair_top - 1.01}]]
+set drain_metal(bottom) [list [expr {$y_pair_bottom + 1.01}] [expr {$y_pair_bottom + 2.595}]]
+set line_y(top) [dict create out1 21.15 n1 22.35 tail 24.0]
+set line_y(bottom) [dict create tail 16.6 n1 18.85 out1 20.0]
+
+# Gate lines near and far from each row, with inp near on top and far below
+set gate_y(top) [dict create A 26.9 B 27.5]
+set gate_y(bottom) [dict create B 14.26 A 13.66]
+
+foreach {row fingers} $rows {
+    lassign $pad_y($row) pad_low pad_high
+    set pad_edge [expr {$row eq "top" ? $pad_high : $pad_low}]
+    set drain_middle [expr {([lindex $drain_metal($row) 0] + [lindex $drain_metal($row) 1]) / 2}]
+
+    # Drains
+    set first [dict create]
+    foreach k {2 4 6 8 10} {
+        set net [expr {[lindex $fingers [expr {$k - 1}]] eq "A" ? "n1" : "out1"}]
+        via1 [pair_strip $k] [dict get $line_y($row) $net]
+        if {![dict exists $first $net]} {
+            dict set first $net [pair_strip $k]
+        }
+    }
+    hline [dict get $line_y($row) n1] [dict get $first n1] $x_n1
+    hline [dict get $line_y($row) out1] [dict get $first out1] $x_out1
+    via2 $x_n1 [dict get $line_y($row) n1]
+    via2 $x_out1 [dict get $line_y($row) out1]
+
+    # Tail
+    set tail_y [dict get $line_y($row) tail]
+    foreach k {0 1 3 5 7 9 11 12} {
+        via1 [pair_strip $k] $tail_y
+    }
+    hline $tail_y [pair_strip 0] [pair_strip 12]
+    via2 $x_tail $tail_y
+
+    # Dummy gates to the outer strips
+    foreach finger {0 11} outer {0 12} {
+        set x [pair_strip $outer]
+        rect metal1 [expr {min($x, [pair_gate $finger]) - 0.115}] $pad_low [expr {max($x, [pair_gate $finger]) + 0.115}] $pad_high
+        strip $x $drain_middle $pad_edge
+    }
+
+    # Gate stubs
+    foreach k {1 2 3 4 5 6 7 8 9 10} device $fingers {
+        set x [pair_gate $k]
+        set y [dict get $gate_y($row) $device]
+        set tip [expr {$y + ($row eq "top" ? 0.16 : -0.16)}]
+        rect metal1 [expr {$x - 0.13}] [expr {min($pad_edge, $tip)}] [expr {$x + 0.13}] [expr {max($pad_edge, $tip)}]
+        via1 $x $y
+    }
+}
+
+# The near line of each row runs out to the west edge as its pin
+dict for {device y} $gate_y(top) {
+    hline $y [expr {$device eq "A" ? 0.16 : $x_inn}] [pair_gate 10]
+}
+dict for {device y} $gate_y(bottom) {
+    hline $y [expr {$device eq "B" ? 0.16 : $x_inp}] [pair_gate 10]
+}
+set inp_top [dict get $gate_y(top) A]
+set inp_bottom [dict get $gate_y(bottom) A]
+set inn_top [dict get $gate_y(top) B]
+set inn_bottom [dict get $gate_y(bottom) B]
+via2 $x_inp $inp_top
+via2 $x_inp $inp_bottom
+trunk $x_inp $inp_bottom $inp_top
+via2 $x_inn $inn_top
+via2 $x_inn $inn_bottom
+trunk $x_inn $inn_bottom $inn_top
+
+# HIGH CLAMP ROW
+# D MPR MCP MPR D, with the three gates on the high_gate bar above. The MPR sources and
+# the dummies drop to the high_ref bar below. MCP meets the bottom pair row's out1 and n1 lines.
+set high_bottom [expr {$y_high - 1.18}]
+set high_top [expr {$y_high + 0.82}]
+set high_gate_bar [list [expr {$y_high + 1.025}] [expr {$y_high + 1.255}]]
+set high_ref_bar [list [expr {$high_bottom - 0.4}] [expr {$high_bottom - 0.17}]]
+foreach k {0 4} {
+    rect metal1 [expr {[high_x $k] - 0.435}] [expr {$high_top - 0.3}] [expr {[high_x $k] + 0.435}] [lindex $high_gate_bar 1]
+}
+foreach k {0 1 3 4} {
+    strip [expr {[high_x $k] - 0.32}] $high_bottom [lindex $high_ref_bar 0]
+}
+rect metal1 [expr {[high_x 0] - 0.435}] [lindex $high_ref_bar 0] [expr {[high_x 4] - 0.205}] [lindex $high_ref_bar 1]
+foreach k {1 3} {
+    strip [expr {[high_x $k] + 0.32}] $high_top [lindex $high_gate_bar 1]
+}
+rect metal1 [expr {[high_x 1] - 0.155}] [lindex $high_gate_bar 0] [expr {[high_x 3] + 0.435}] [lindex $high_gate_bar 1]
+hline [dict get $line_y(bottom) out1] $x_out1 [expr {[high_x 2] - 0.32}]
+hline [dict get $line_y(bottom) n1] $x_n1 [expr {[high_x 2] + 0.32}]
+via1 [expr {[high_x 2] - 0.32}] [dict get $line_y(bottom) out1]
+via1 [expr {[high_x 2] + 0.32}] [dict get $line_y(bottom) n1]
+stack $x_high_gate [expr {$y_high + 1.14}] bar
+stack $x_high_ref [expr {[lindex $high_ref_bar 0] + 0.115}] bar
+
+# LOW CLAMP ROW
+# D MCR MCR MCR MCR MC MCR MCR MCR MCR D, with the nine gates on the clamp_gate bar above.
+# MCR sources and the dummies drop onto the clamp_ref bar of the replica row below.
+set low_bottom [expr {$y_low - 1.655}]
+set low_top [expr {$y_low + 1.345}]
+set clamp_gate_bar [list [expr {$y_low + 1.505}] [expr {$y_low + 1.735}]]
+set clamp_ref_bar [list [expr {$y_replica + 1.505}] [expr {$y_replica + 1.735}]]
+foreach k {0 10} {
+    rect metal1 [expr {[low_x $k] - 0.51}] [expr {$low_top - 0.3}] [expr {[low_x $k] + 0.51}] [lindex $clamp_gate_bar 1]
+}
+foreach k {0 1 2 3 4 6 7 8 9 10} {
+    strip [expr {[low_x $k] - 0.395}] $low_bottom [lindex $clamp_ref_bar 1]
+}
+foreach k {1 2 3 4 6 7 8 9} {
+    strip [expr {[low_x $k] + 0.395}] $low_top [lindex $clamp_gate_bar 0]
+}
+rect metal1 [expr {[low_x 1] - 0.23}] [lindex $clamp_gate_bar 0] [expr {[low_x 9] + 0.51}] [lindex $clamp_gate_bar 1]
+set mc_out1_y 9.7
+set mc_tail_y 11.3
+via1 [expr {$x_mc - 0.395}] $mc_out1_y
+hline $mc_out1_y [expr {$x_mc - 0.395}] $x_out1
+via2 $x_out1 $mc_out1_y
+via1 [expr {$x_mc + 0.395}] $mc_tail_y
+hline $mc_tail_y $x_tail [expr {$x_mc + 0.395}]
+via2 $x_tail $mc_tail_y
+stack $x_clamp_gate [expr {$y_low + 1.62}] bar
+
+# REPLICA ROW
+# D MR MR MNS MNS MR MR MR MR MNS MNS MR MR MR MR MNS D. The MR and MNS gates share the
+# clamp_ref bar above, the MR drains rise into it, the sources drop to the vss bar and the
+# MNS drains sit on the high_gate line. The west dummy is tied to vss, the east one to high_gate.
+set replica_bottom [expr {$y_replica - 1.655}]
+set replica_top [expr {$y_replica + 1.345}]
+foreach k {0 1 3 5 7 9 11 13 15} {
+    strip [replica_strip $k] $replica_bottom [lindex $vss_bar 1]
+}
+foreach k {2 6 8 12 14} {
+    strip [replica_strip $k] $replica_top [lindex $clamp_ref_bar 0]
+}
+rect metal1 [expr {[replica_gate 1] - 0.48}] [lindex $clamp_ref_bar 0] [expr {[replica_gate 15] + 0.48}] [lindex $clamp_ref_bar 1]
+foreach finger {0 16} outer {0 17} {
+    set x [replica_strip $outer]
+    rect metal1 [expr {min($x, [replica_gate $finger]) - 0.115}] [lindex $clamp_ref_bar 0] [expr {max($x, [replica_gate $finger]) + 0.115}] [lindex $clamp_ref_bar 1]
+    strip $x $replica_top [lindex $clamp_ref_bar 1]
+}
+set high_gate_y 7.0
+foreach k {4 10 16 17} {
+    via1 [replica_strip $k] $high_gate_y
+}
+hline $high_gate_y [replica_strip 4] [replica_strip 17]
+via2 $x_high_gate $high_gate_y
+
+# MIRROR ROW
+# D M3 M4 M4 M3 D on the n1 bar above. The dummies and M3 drains rise into the bar,
+# the sources drop to the rail, and the M4 drain leaves east as the out1 pin.
+set mirror_bottom [expr {$y_mirror - 1.655}]
+set mirror_top [expr {$y_mirror + 1.345}]
+set mirror_bar [list [expr {$y_mirror + 1.505}] [expr {$y_mirror + 1.735}]]
+foreach k {0 1 5 6} {
+    strip [mirror_strip $k] $mirror_top [lindex $mirror_bar 1]
+}
+foreach k {2 4} {
+    strip [mirror_strip $k] $mirror_bottom $vss_y
+}
+rect metal1 [expr {[mirror_strip 0] - 0.115}] [lindex $mirror_bar 0] [expr {[mirror_strip 6] + 0.115}] [lindex $mirror_bar 1]
+via1 [mirror_strip 3] $out1_y
+rect metal2 [expr {[mirror_strip 3] - 0.16}] [expr {$out1_y - 0.13}] $width [expr {$out1_y + 0.13}]
+via2 $x_out1 $out1_y
+stack $x_n1 [expr {$y_mirror + 1.62}] bar
+
+# MRH
+# Diode: the east strip joins the gate contact, the west one drops to the rail.
+strip [expr {$x_mrh - 1.645}] [expr {$y_mrh - 0.365}] $vss_y
+rect metal1 [expr {$x_mrh + 1.3}] [expr {$y_mrh - 0.1}] [expr {$x_mrh + 1.76}] [expr {$y_mrh + 0.445}]
+stack $x_high_ref [expr {$y_mrh + 0.33}] bar
+
+# TRUNKS
+trunk $x_tail $mc_tail_y $tail_unit_y
+trunk $x_out1 $out1_y [dict get $line_y(top) out1]
+trunk $x_n1 [expr {$y_mirror + 1.62}] [dict get $line_y(top) n1]
+trunk $x_high_gate $high_gate_y [expr {$y_high + 1.14}]
+trunk $x_clamp_gate [expr {$y_low + 1.62}] 30.5
+trunk $x_high_ref [expr {$y_mrh + 0.33}] 30.5
+
+# PBIAS
+# From the east pin up to the bar under the unit array
+rect metal2 $x_pbias [expr {$pbias_y - 0.15}] $width [expr {$pbias_y + 0.15}]
+via2 $x_pbias $pbias_y
+stack $x_pbias $pbias_bar_y bar
+trunk $x_pbias $pbias_y $pbias_bar_y
+
+# PORTS
+foreach {name layer x y} [list \
+        vdd metal1 [expr {$width / 2}] $vdd_y \
+        vss metal1 [expr {$width / 2}] $vss_y \
+        inp metal2 0.16 $inp_top \
+        inn metal2 0.16 $inn_bottom \
+        pbias metal2 [expr {$width - 0.16}] $pbias_y \
+        out1 metal2 [expr {$width - 0.16}] $out1_y] {
+    centred $layer $x $y 0.1 0.1
+    label $name c $layer
+    port make
+}
+
+gds write stage1
+quit -noprompt
