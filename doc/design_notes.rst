@@ -95,3 +95,84 @@ t_rise + t_fall), the difference read 4 to 13.5% high over the corners, 13.5% at
 - Fix: the select is a static NAND-NAND pair, and the ring is closed through ctl_b, so the tap
   gate control lies inside the ring as in the loop. The difference is now 4.4 to 9.1%, the
   rest being the tap gates and the core inputs' RC, which only the loop contains.
+
+Out1 clamp too weak at the slow corner
+--------------------------------------
+
+The first low clamp on out1 was an NMOS follower whose gate came from the bias bank's nbias.
+At ss_hot the 10 mV rise was still 10.2 to 10.3 ns.
+
+- Cause: nbias follows iref and the NMOS threshold, not the stage-2 trip, so at ss_hot the
+  clamp was weak, and the follower large enough to hold out1 added its own capacitance.
+- Fix: the gate comes from a replica in stage 1. A PMOS unit feeds MCR, an lvt diode of
+  several clamp units, stacked on MR, an nfet_01v8 diode at a twentieth of M4's current
+  density. The clamp level is then a subthreshold step under the stage-2 trip at every corner.
+
+Held clamp current in the supply
+--------------------------------
+
+With the clamp's drain at vdd the supply bench read 77 uA at tt after a held negative
+overdrive.
+
+- Cause: once out1 is held, the clamp carries the whole difference between M4 and the pair's
+  out1 side from vdd.
+- Fix: the drain goes to the tail. The held current is then taken from the pair's own 40 uA
+  and adds nothing to the supply.
+
+Rise and fall apart at the cold corners
+---------------------------------------
+
+With the low clamp alone the 10 mV rise and fall differed by 40 to 63% at ss_cold and ff_cold.
+
+- Cause: on the high side out1 still clipped near the tail, far above the trip, while the low
+  clamp now held it close under the trip, so the falling edge became the long one.
+- Fix: a PMOS high clamp (MCP) whose gate comes from a second replica (MPU, MRH, MPR and MNS)
+  holds out1 a similar step above the trip.
+
+High clamp leaking at the trip, then loading out1
+-------------------------------------------------
+
+The high clamp's drain was first tied to vss. With out1 at the trip it leaked 33 to 298 nA over
+the corners. With its drain moved to n1 it carried nothing at balance, but MRH at L = 2 um gave
+a gain of 62 to 64 dB at ff_hot against 70 dB without the clamp.
+
+- Cause: to vss the clamp conducts whenever its V_SG is near threshold. To n1 it sees zero
+  V_DS at balance, since n1 equals out1 there, but a short MRH put high_gate close enough that
+  its subthreshold conductance loaded out1.
+- Fix: drain to n1, which also keeps the mirror near balance for the next falling edge, and
+  MRH at W = 0.42 um, L = 3 um, which raises high_ref. The gain at ff_hot is 69.96 dB on the
+  extracted stage 1.
+
+Clamp probe overstated by DIBL
+------------------------------
+
+The first probe of the low clamp, with the clamp at L = 0.15 um, read 24.5 nA at ss_hot at the
+trip, over the 20 nA limit, while the same clamp at L = 0.5 um read 5.3 nA.
+
+- Cause: at L = 0.15 um the lvt device's threshold falls with V_DS (drain-induced barrier
+  lowering), and its drain at the tail sees over 1 V. The replica diode runs at a few tenths of
+  a volt, so it does not track that drop.
+- Fix: the clamp and its replica at L = 0.5 um. MC is one unit of MCR.
+
+Gain bench failing with the clamp probe
+---------------------------------------
+
+The gain bench, with the clamp probe and its servo in the same deck, failed to find its
+operating point, so neither the gain nor the clamp current was printed.
+
+- Cause: the servo that holds the probe's out1 at the stage-2 trip (a voltage source of gain
+  100 on a stage-2 copy) made the DC problem stiff alongside the open-loop gain measurement.
+- Fix: the clamp has its own bench (``benches/clamp.sp``), with a node set for the servo. The
+  gain bench keeps only the gain and the headroom.
+
+C_out1 from two ramp rates
+--------------------------
+
+The first C_out1 bench drove out1 with two known currents and took C from the difference of
+the two slopes. It did not give a figure that could be trusted.
+
+- Cause: between the two ramps the internal nodes (n1, the tail and the clamps' replicas) did
+  not recover in the same way, so the two slopes did not share one parasitic current.
+- Fix: ``benches/cout1.sp`` reads the small-signal capacitance of out1 at 1 MHz with out1 held
+  at levels from 0.1 to 1.4 V, and ``zcd.cout1`` integrates it from each held level to the
+  trip to give the large-signal C for the rising and the falling edge.

@@ -94,12 +94,12 @@ set x_replica 12.0
 set x_mc 13.9
 set x_mrh 20.97
 set x_unit0 1.825
-set x_high0 16.6
+set x_high0 15.9
 
 # Metal3 trunks
 set x_inp 2.2
 set x_inn 2.9
-set x_tail 9.0
+set x_tail 3.6
 set x_out1 14.55
 set x_n1 16.53                  ;# above the mirror's s5
 set x_high_gate 18.3
@@ -122,9 +122,10 @@ proc replica_gate {k} {expr {[replica_strip $k] + 0.645}}
 
 # DEVICES
 set unit_cell [unit sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 1 guard 0 topc 0 botc 1}]
-set pair_up [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 1 botc 0 viadrn +30}]
-set pair_down [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 0 botc 1 viadrn -30}]
+set pair_up [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 1 botc 0 viadrn +30 viasrc -30}]
+set pair_down [unit sky130_fd_pr__pfet_01v8 {w 5 l 0.5 nf 12 guard 0 topc 0 botc 1 viadrn -30 viasrc +30}]
 set high_cell [unit sky130_fd_pr__pfet_01v8_lvt {w 2 l 0.35 nf 1 guard 0 topc 1 botc 0}]
+set mpr_cell [unit sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 nf 1 guard 0 topc 1 botc 0}]
 set low_cell [unit sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.5 nf 1 guard 0 topc 1 botc 0}]
 set mirror_cell [unit sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 6 guard 0 topc 1 botc 0}]
 set replica_cell [unit sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 17 guard 0 topc 1 botc 0}]
@@ -136,10 +137,15 @@ foreach k {0 1 2 3 4 5 6 7 8 9 10 11} name {mp_dummy_west m5a m5b m5c m5d m5e m5
 }
 put $pair_up m12_top $x_pair $y_pair_top
 put $pair_down m12_bottom $x_pair $y_pair_bottom
-foreach k {0 1 2 3 4} name {mh_dummy_west mpr_west mcp mpr_east mh_dummy_east} {
+foreach k {0 2 4} name {mh_dummy_west mcp mh_dummy_east} {
     put $high_cell $name [high_x $k] $y_high
 }
-foreach k {0 1 2 3 4 5 6 7 8 9 10} name {ml_dummy_west mcr1 mcr2 mcr3 mcr4 mc mcr5 mcr6 mcr7 mcr8 ml_dummy_east} {
+
+# MPR units are half as wide, and are raised so that their gate contacts line up with MCP's.
+foreach k {1 3} name {mpr_west mpr_east} {
+    put $mpr_cell $name [high_x $k] [expr {$y_high + 0.5}]
+}
+foreach k {0 1 2 3 4 5 6 7 8 9 10} name {ml_dummy_west ml_dummy_1 ml_dummy_2 mcr1 mcr2 mc mcr3 mcr4 ml_dummy_8 ml_dummy_9 ml_dummy_east} {
     put $low_cell $name [low_x $k] $y_low
 }
 put $replica_cell mr_mns $x_replica $y_replica
@@ -181,7 +187,7 @@ foreach k {0 11} {
 rect metal1 [expr {[unit_x 1] - 0.48}] [lindex $pbias_bar 0] [expr {[unit_x 10] + 0.48}] [lindex $pbias_bar 1]
 
 set tail_unit_y 30.0
-hline $tail_unit_y [expr {[unit_x 1] + 0.645}] [expr {[unit_x 8] + 0.645}]
+hline $tail_unit_y $x_tail [expr {[unit_x 8] + 0.645}]
 foreach k {1 2 3 4 5 6 7 8} {
     via1 [expr {[unit_x $k] + 0.645}] $tail_unit_y
 }
@@ -197,8 +203,9 @@ foreach k {9 10} x [list $x_clamp_gate $x_high_ref] {
 # INPUT PAIR
 # Rows D AA BB AA BB AA D over D BB AA BB AA BB D (A = M1, B = M2, D = dummy). Odd and
 # outer strips are the tail, and each drain strip serves two fingers of one device.
-# Drain metal covers only the 30% of each strip that faces the other row, to keep n1 and
-# out1 away from the tail strips and the gates. The tail lines run outside that band.
+# Drain metal covers only the 30% of each strip that faces the other row, and source metal
+# only the 30% at the far end, so the n1 and out1 lines cross no tail metal. The tail lines
+# run in the far band, and the top row's drain lines drop to the bottom row's on short jogs.
 # Each dummy's gate is tied to its outer tail strip, because signoff's LVS drops a dummy only
 # when its gate, source and drain share one net. It carries no current.
 set rows {
@@ -209,8 +216,8 @@ set pad_y(top) [list [expr {$y_pair_top + 2.525}] [expr {$y_pair_top + 2.755}]]
 set pad_y(bottom) [list [expr {$y_pair_bottom - 2.755}] [expr {$y_pair_bottom - 2.525}]]
 set drain_metal(top) [list [expr {$y_pair_top - 2.595}] [expr {$y_pair_top - 1.01}]]
 set drain_metal(bottom) [list [expr {$y_pair_bottom + 1.01}] [expr {$y_pair_bottom + 2.595}]]
-set line_y(top) [dict create out1 21.15 n1 22.35 tail 24.0]
-set line_y(bottom) [dict create tail 16.6 n1 18.85 out1 20.0]
+set line_y(top) [dict create out1 21.15 n1 22.35 tail 25.36]
+set line_y(bottom) [dict create tail 15.84 n1 18.85 out1 20.0]
 
 # Gate lines near and far from each row, with inp near on top and far below
 set gate_y(top) [dict create A 26.9 B 27.5]
@@ -222,25 +229,29 @@ foreach {row fingers} $rows {
     set drain_middle [expr {([lindex $drain_metal($row) 0] + [lindex $drain_metal($row) 1]) / 2}]
 
     # Drains
-    set first [dict create]
+    set ends [dict create]
     foreach k {2 4 6 8 10} {
         set net [expr {[lindex $fingers [expr {$k - 1}]] eq "A" ? "n1" : "out1"}]
         via1 [pair_strip $k] [dict get $line_y($row) $net]
-        if {![dict exists $first $net]} {
-            dict set first $net [pair_strip $k]
+        dict lappend ends $net [pair_strip $k]
+    }
+    foreach net {n1 out1} {
+        set xs [dict get $ends $net]
+        if {$row eq "top"} {
+            hline [dict get $line_y($row) $net] [lindex $xs 0] [lindex $xs end]
+        } else {
+            set x_trunk [set x_$net]
+            hline [dict get $line_y($row) $net] [lindex $xs 0] $x_trunk
+            via2 $x_trunk [dict get $line_y($row) $net]
         }
     }
-    hline [dict get $line_y($row) n1] [dict get $first n1] $x_n1
-    hline [dict get $line_y($row) out1] [dict get $first out1] $x_out1
-    via2 $x_n1 [dict get $line_y($row) n1]
-    via2 $x_out1 [dict get $line_y($row) out1]
 
     # Tail
     set tail_y [dict get $line_y($row) tail]
     foreach k {0 1 3 5 7 9 11 12} {
         via1 [pair_strip $k] $tail_y
     }
-    hline $tail_y [pair_strip 0] [pair_strip 12]
+    hline $tail_y $x_tail [pair_strip 12]
     via2 $x_tail $tail_y
 
     # Dummy gates to the outer strips
@@ -258,6 +269,13 @@ foreach {row fingers} $rows {
         rect metal1 [expr {$x - 0.13}] [expr {min($pad_edge, $tip)}] [expr {$x + 0.13}] [expr {max($pad_edge, $tip)}]
         via1 $x $y
     }
+}
+
+# Jogs between the rows' drain lines
+foreach net {out1 n1} x [list [pair_strip 8] [pair_strip 10]] {
+    via2 $x [dict get $line_y(top) $net]
+    via2 $x [dict get $line_y(bottom) $net]
+    trunk $x [dict get $line_y(top) $net] [dict get $line_y(bottom) $net]
 }
 
 # The near line of each row runs out to the west edge as its pin
@@ -289,9 +307,10 @@ foreach k {0 4} {
     rect metal1 [expr {[high_x $k] - 0.435}] [expr {$high_top - 0.3}] [expr {[high_x $k] + 0.435}] [lindex $high_gate_bar 1]
 }
 foreach k {0 1 3 4} {
-    strip [expr {[high_x $k] - 0.32}] $high_bottom [lindex $high_ref_bar 0]
+    set strip_bottom [expr {$high_bottom + ($k % 2 ? 1.0 : 0)}]
+    strip [expr {[high_x $k] - 0.32}] $strip_bottom [lindex $high_ref_bar 0]
 }
-rect metal1 [expr {[high_x 0] - 0.435}] [lindex $high_ref_bar 0] [expr {[high_x 4] - 0.205}] [lindex $high_ref_bar 1]
+rect metal1 [expr {[high_x 0] - 0.435}] [lindex $high_ref_bar 0] [expr {$x_high_ref + 0.17}] [lindex $high_ref_bar 1]
 foreach k {1 3} {
     strip [expr {[high_x $k] + 0.32}] $high_top [lindex $high_gate_bar 1]
 }
@@ -304,8 +323,9 @@ stack $x_high_gate [expr {$y_high + 1.14}] bar
 stack $x_high_ref [expr {[lindex $high_ref_bar 0] + 0.115}] bar
 
 # LOW CLAMP ROW
-# D MCR MCR MCR MCR MC MCR MCR MCR MCR D, with the nine gates on the clamp_gate bar above.
-# MCR sources and the dummies drop onto the clamp_ref bar of the replica row below.
+# D G G MCR MCR MC MCR MCR G G D, with the nine gates on the clamp_gate bar above. MCR
+# sources and the outer dummies drop onto the clamp_ref bar of the replica row below. The
+# inner dummies (G) keep the row's spacing and sit wholly on the clamp_gate bar.
 set low_bottom [expr {$y_low - 1.655}]
 set low_top [expr {$y_low + 1.345}]
 set clamp_gate_bar [list [expr {$y_low + 1.505}] [expr {$y_low + 1.735}]]
@@ -313,13 +333,16 @@ set clamp_ref_bar [list [expr {$y_replica + 1.505}] [expr {$y_replica + 1.735}]]
 foreach k {0 10} {
     rect metal1 [expr {[low_x $k] - 0.51}] [expr {$low_top - 0.3}] [expr {[low_x $k] + 0.51}] [lindex $clamp_gate_bar 1]
 }
-foreach k {0 1 2 3 4 6 7 8 9 10} {
+foreach k {0 3 4 6 7 10} {
     strip [expr {[low_x $k] - 0.395}] $low_bottom [lindex $clamp_ref_bar 1]
+}
+foreach k {1 2 8 9} {
+    strip [expr {[low_x $k] - 0.395}] $low_top [lindex $clamp_gate_bar 0]
 }
 foreach k {1 2 3 4 6 7 8 9} {
     strip [expr {[low_x $k] + 0.395}] $low_top [lindex $clamp_gate_bar 0]
 }
-rect metal1 [expr {[low_x 1] - 0.23}] [lindex $clamp_gate_bar 0] [expr {[low_x 9] + 0.51}] [lindex $clamp_gate_bar 1]
+rect metal1 [expr {[low_x 1] - 0.51}] [lindex $clamp_gate_bar 0] [expr {[low_x 9] + 0.51}] [lindex $clamp_gate_bar 1]
 set mc_out1_y 9.7
 set mc_tail_y 11.3
 via1 [expr {$x_mc - 0.395}] $mc_out1_y
@@ -381,8 +404,8 @@ stack $x_high_ref [expr {$y_mrh + 0.33}] bar
 
 # TRUNKS
 trunk $x_tail $mc_tail_y $tail_unit_y
-trunk $x_out1 $out1_y [dict get $line_y(top) out1]
-trunk $x_n1 [expr {$y_mirror + 1.62}] [dict get $line_y(top) n1]
+trunk $x_out1 $out1_y [dict get $line_y(bottom) out1]
+trunk $x_n1 [expr {$y_mirror + 1.62}] [dict get $line_y(bottom) n1]
 trunk $x_high_gate $high_gate_y [expr {$y_high + 1.14}]
 trunk $x_clamp_gate [expr {$y_low + 1.62}] 30.5
 trunk $x_high_ref [expr {$y_mrh + 0.33}] 30.5

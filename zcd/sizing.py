@@ -546,7 +546,10 @@ def operating_table(design):
     lines += wrap(
         "The pair's gm/ID and every other M1/M2 figure are read at V_SB = 0, without body effect. "
         f"Its well is tied to vdd, not to the tail, so in the circuit V_SB is about "
-        f"{VDD - design.source:.1f} V and V_SG1 and the tail are higher."
+        f"{VDD - design.source:.1f} V by these tables and V_SG1 and the tail are higher. The pair "
+        "run of the crossings (Crossings of the comparator, Input pair at its real V_SB) reads "
+        "V_SB = 0.65 V at tt, and gm/ID and gds 3.4 and 1.9% above their V_SB = 0 figures, so "
+        "the tables stay at V_SB = 0."
     )
     lines.append("")
     return lines
