@@ -176,3 +176,163 @@ the two slopes. It did not give a figure that could be trusted.
 - Fix: ``benches/cout1.sp`` reads the small-signal capacitance of out1 at 1 MHz with out1 held
   at levels from 0.1 to 1.4 V, and ``zcd.cout1`` integrates it from each held level to the
   trip to give the large-signal C for the rising and the falling edge.
+
+Delay stretch missed after extraction
+-------------------------------------
+
+The specification's stretch of 8 ns at 10 mV is met on the schematic and missed once stage 1,
+stage 2 and the bias bank are extracted. Each attempt below was run with
+``signoff sim CONFIG delay_10mv --corner CORNER``, where CONFIG is ``signoff/zcd.toml`` or a copy
+of it whose stage-1 layout key points at the attempt's GDS, on the schematic (``--schematic``)
+and on the extracted blocks. The figures are rise and fall at ss_hot, the worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Attempt
+     - Schematic (ns)
+     - Extracted (ns)
+     - Cost
+   * - First cut, no clamp
+     - 10.72, 6.96
+     - not drawn
+     -
+   * - 1. Out1 clamps from replicas
+     - 7.52, 6.84
+     - 10.00, 8.77
+     - 3 to 7 nA at the trip, offset unchanged
+   * - 2. Out1 and n1 wiring shortened in stage 1
+     - as attempt 1
+     - 9.93, 8.71
+     - none, out1 wiring 14.1 to 13.1 fF, n1 17.7 to 16.1 fF
+   * - 3. Clamp levels raised (MCR four units, MPR halved)
+     - 7.16, 6.76
+     - 9.41, 8.61
+     - clamp 15.2 nA at +3 sigma at ff_hot, gain 68.9 dB at ff_hot
+
+- Cause: out1 is the slow node. Extraction adds about 13 fF of wiring to it, most of it inside
+  the pair's own drawing (strip-to-strip coupling to the tail, n1 and inn), and each fF costs
+  about 0.1 ns at ss_hot. A test on the schematic with 13 fF added on out1 gave 1.33 ns more
+  rise, while 16 fF on n1 or 33 fF on the tail changed almost nothing.
+- Not fixed: the clamp now carries 15.2 nA of its 20 nA at the trip, so its level has little
+  room left, and more bias current would take the supply over the 80 uA we keep at tt (78.8 uA
+  now). The row stays listed in ``signoff/pending`` with its best figure, 9.41 ns.
+
+Offset stretch missed
+---------------------
+
+The offset is 6.24 to 6.56 mV on the schematic over the five corners and 7.42 to 7.68 mV on
+the extracted blocks, against the specification's 10 mV limit and 6 mV stretch (abs mean +
+3 sigma of 30 fixed-seed samples, whole ``signoff run signoff/zcd.toml`` on commit abb04bc).
+
+We first looked for the cause of the rise after extraction, with
+``signoff sim CONFIG offset --corner ff_hot --samples 30 --seed N``:
+
+- The pair's split into ten fingers changes nothing. The kit scales the pfet's mismatch by
+  1/sqrt(W L mult), and ten 5 um fingers spread as one 50 um device (1.11 against 1.19 mV of
+  threshold spread over 300 samples in a deck of the pair alone).
+- The mirror's split into two 3 um fingers adds a little. The nfet's mismatch factor grows at
+  small width, and the fingers run at 6% more gm/ID, which together raise the mirror's share by
+  11% and the expected sigma from 2.20 to 2.32 mV.
+- The layout has no systematic offset. With mismatch off the extracted comparator trips at
+  -0.018 mV at ff_hot, the schematic at -0.187 mV.
+- The rest is the draw. The extraction lists 76 devices against the schematic's 26, so the
+  same seeds draw different numbers, and a 30-sample sigma has a standard error of about 13%.
+  Over seeds 1 to 5 the extracted figure is 7.68, 7.46, 8.01, 7.52 and 6.19 mV (sigma 2.35 mV
+  pooled over 150 samples) and the schematic's 6.54, 6.70, 7.05, 5.26 and 7.37 mV (2.12 mV).
+
+The attempts, on copies of stage 1's netlist and script, 30 samples each. Delays are the 10 mV
+delay at ss_hot, the edge mismatch is the worst over the corners run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 16 12 14 14
+
+   * - Attempt
+     - View
+     - Offset ss_hot, ff_hot (mV)
+     - Delay (ns)
+     - Edge mismatch
+     - Gain ff_hot (dB)
+   * - Drawn design (commit abb04bc)
+     - extracted
+     - 7.67, 7.68
+     - 10.00
+     - 20.9%
+     - 69.96
+   * - Mirror at L = 2 um, with M6, MR and MNS
+     - schematic
+     - 5.27 at ss_hot
+     - 11.47
+     - not run
+     - 67.8
+   * - Pair at W = 100 um, nf = 20
+     - schematic
+     - 5.34 at ss_hot
+     - 9.79
+     - not run
+     - not run
+   * - Mirror at W = 4 um, L = 1.5 um
+     - schematic
+     - 5.79 at ss_hot
+     - 9.74
+     - 64%
+     - 63.9
+   * - Pair at W = 100 um
+     - extracted
+     - 6.66, 6.69
+     - 12.10
+     - 19.2%
+     - 70.79
+   * - Mirror at W = 9 um, L = 1.5 um
+     - extracted
+     - 6.01, 6.07
+     - 10.45
+     - 24.2%
+     - 70.50
+   * - Both of the above
+     - extracted
+     - 6.05, 6.07
+     - 12.51
+     - 30.8%
+     - 71.35
+   * - Pair at W = 100 um, mirror W = 8 um, L = 1.25 um
+     - extracted
+     - 4.80, 4.87
+     - 12.54
+     - 27.7%
+     - 71.07
+   * - Pair at W = 100 um, mirror W = 7 um, L = 1.2 um
+     - extracted
+     - 5.73, 5.70
+     - 12.32
+     - 23.3%
+     - 71.07
+
+The supply stayed at 78.8 to 78.9 uA at tt in every extracted attempt, and each one passed LVS.
+
+- Cause: the offset is shared about equally between the pair (1.66 mV of sigma) and the mirror
+  (1.62 mV), and either can only be cut by area, which loads out1 or n1 and slows the 10 mV
+  edge. A longer mirror also moves n1 against the unchanged stage 2 and adds about 0.2 to
+  0.5 mV of systematic offset.
+- Not adopted: the last attempt meets 6 mV by 0.27 mV on one draw, less than the draw's own
+  standard error, and it costs 2.3 ns of delay at ss_hot, 29% more area in stage 1 and most of
+  the edge row's margin. The one with the most margin fails the edge row. We keep the drawn
+  design and list the stretch in ``signoff/pending`` with its figure.
+
+Edge mismatch at the low end of the input range
+-----------------------------------------------
+
+With the inputs at -0.1 V common mode the 10 mV rise and fall were 7.94 and 5.79 ns at ss_hot
+(37.1% apart) and 6.64 and 5.19 ns at ff_hot (27.8%), against the own row's 25%, in the
+crossings run on the schematic (Crossings of the comparator, Ends of the input range).
+
+- Cause: the tail follows the gates down while the mirror holds the pair's drains, so M1's V_SD
+  falls to 0.18 V at ss_hot. Out1's high level is then set by M2 near triode, lower and closer
+  to the trip than the high clamp would hold it, and the falling edge gets shorter while the
+  rising edge does not.
+- Partly fixed: the raised low clamp (third delay attempt above) shortened the rise to 7.59 ns
+  at ss_hot and 6.31 ns at ff_hot, so ff_hot now holds at 22.5% and ss_hot reads 31.0%. Slowing
+  the fall to match would only weaken the design, so the ss_hot case is listed in
+  ``signoff/pending`` with its figure.

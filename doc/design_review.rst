@@ -3,9 +3,14 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan, and who worked concrete cases through it by hand. A second reading of the plan added one
-case (S1). The table gives each case that held, its fix, and the test or run that covers it
-with what that run shows now. Figures are from the full ``signoff run signoff/zcd.toml`` of
-2026-12-25 on commit f974206, on the schematic, unless another run is named.
+case (S1). The built circuit was then reviewed (T1 to T5), and the plan revised after it was
+reviewed again (U1 to U4). Each table gives the cases that held, their fixes, and the test or
+run that covers each with what that run shows now. Figures are from the whole
+``signoff run signoff/zcd.toml`` of 2026-12-25 on commit 38aeeae, with stage 1, stage 2 and
+the bias bank simulated as their extracted layouts, unless another run is named.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +28,16 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - high
      - M6 at M4's density, same L: W = 3 um at 10 uA against W = 6 um at 20 uA.
      - offset bench (mean over 30 samples), gain and delay_10mv at ff_hot
-     - Offset mean 0.00 to 0.07 mV at every corner. Gain 70.9 dB and 10 mV rise 9.26 ns at ff_hot.
+     - Offset mean -0.01 to +0.03 mV at every corner. Gain 68.9 dB and 10 mV rise 8.24 ns at ff_hot.
    * - R2
      - M6 at 30 uA loads out1 to 55 to 65 fF and the 10 mV delay to 13.5 ns at ss_hot.
      - medium
-     - I_2 = 10 uA. C_out1 itemised by device in ``tables/sizing.txt``.
-     - delay_10mv at ss_hot
-     - 10.72 ns rising, 6.96 ns falling. C_out1 is 39 to 42 fF in the sizing report and is not yet printed by a bench.
+     - I_2 = 10 uA. C_out1 itemised by device in ``tables/sizing.txt`` and printed by the
+       cout1 bench (small-signal C of out1 integrated over each swing).
+     - delay_10mv and the own rows cout1_rise and cout1_fall, every corner
+     - 9.41 ns rising, 8.61 ns falling at ss_hot. C_out1 40.5 fF rising and 70.1 fF falling at
+       ss_hot, the falling figure over the 50 fF budget and listed. At tt on the schematic the
+       bench gives 24.1 and 43.3 fF against 45.0 and 44.3 fF itemised.
    * - R3
      - A swap path starved on one edge only gives 10 and 1.5 ns, and a count predicted with
        twice one of them misses by -24 or +48%.
@@ -44,37 +52,43 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - medium
      - MIM capacitors. Each swap edge is a MIM ramp that always starts from ground, about
        20 ns.
-     - count bench half-periods against the step delays, every corner. The crossings outside
-       CI are not run yet.
-     - Each half-period is within 0.5 ns of its step delay plus its swap delay at every corner.
+     - count bench at every corner, and at the crossings outside CI (doc/crossings.rst)
+     - Swap edges 21.3 and 22.5 ns at tt, 17.4 to 27.1 ns over the corners, count within -2.2
+       to +0.4% of the prediction. At the crossings the count is within 2.5%, with low passives
+       shortening the swap edges by 22 to 23%.
    * - R5
      - Rising and falling delays start at different distances from the trip and differ by
        about 75%.
      - medium
-     - Trip kept at balance, both edges printed. No out1 clamp was needed so far.
-     - delay_10mv rise_ns and fall_ns, every corner
-     - Rise against fall 8.90 and 7.51 ns at tt, 10.72 and 6.96 ns at ss_hot, 7.29 and 7.18 ns at ff_cold.
+     - Trip kept at balance, both edges printed, out1 clamped on both sides (T3).
+     - delay_10mv rise_ns and fall_ns and the own row edge_mismatch, every corner
+     - Rise against fall 7.04 and 8.00 ns at tt, 9.41 and 8.61 ns at ss_hot, 5.39 and 6.41 ns
+       at ff_cold. Edge mismatch 9.2 to 19.1%.
    * - R6
      - The tail and the pair run out of headroom at ss_cold and ff_hot.
      - medium
      - Input range -0.1 to +0.1 V, unit overdrives under 0.2 V, the pair's well tied to vdd.
-     - gain bench margins, every corner. The ss_cold run at +0.1 V common mode is not run yet.
-     - Least margins 153 mV for M1 and M2 (ss_hot), 265 mV for M5 and the NMOS leg (ss_cold).
+     - margins bench at the corners and at both ends of the input range (doc/crossings.rst)
+     - Least margins 153 mV for M1 and M2 at ss_hot and 0 V, 71 mV at -0.1 V. M5 keeps 265 mV
+       at ss_cold and 183 mV at ss_cold and +0.1 V. Gain 65.7 dB at worst (ff_hot, -0.1 V).
    * - R7
      - A count taken once reads the same after the loop dies, because a clear on osc edges
        never lands.
      - high
      - A clk-domain register clears the counter asynchronously through ARM and ARM2, and every
        osc-domain flop has rst_n.
-     - logic_bench dead-loop cases and the planted fault ``counter_clear_removed``. The
-       whole-circuit run with a dead loop is not run yet.
-     - Logic bench 67 passed, 0 failed, dead loop held low and high both read zero. The planted fault is caught.
+     - logic_bench dead-loop cases, the planted fault ``counter_clear_removed``, and the own
+       row dead_loop (whole circuit at tt, a bench current from out1 giving twice the tap as
+       offset)
+     - Logic bench 0 failed, dead loop held low and high both read zero, and the planted fault
+       is caught. The whole-circuit dead loop reads a loop count of 0 and a ring count of 47.
    * - R8
      - A 16 um2 pair with an unsized mirror reaches 10 to 12 mV of offset at the hot corners.
      - high
      - Pair W*L = 25 um2, mirror in nfet_01v8 at W*L = 6 um2.
      - offset row, 30 samples at every corner
-     - Abs mean + 3 sigma 6.20 to 6.48 mV, sigma 2.06 to 2.15 mV.
+     - Abs mean + 3 sigma 7.05 to 7.18 mV, sigma 2.32 to 2.39 mV. The stretch of 6 mV is
+       missed after three attempts (design notes).
    * - R9
      - A two-pole model started at balance or linearly from the held state misses the 10 mV
        delay by -70 or +130%.
@@ -88,14 +102,17 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - medium
      - Pin NMOS at W/L = 27, pair at W/L = 100, L = 0.5 um.
      - delay_10mv and delay_100mv measured from the source and from the core inputs
-     - Input lag 0.12 ns at ss_hot (10.72 ns from the source, 10.60 ns from the core). R_on 296 Ohm at ss, 125 C, 1.62 V in a separate .op run.
+     - Input lag 0.13 ns at ss_hot (9.41 ns from the source, 9.28 ns from the core). R_on
+       295 Ohm at ss, 125 C, 1.62 V from ``benches/pin_gate_ron.sp`` run in the crossings
+       configuration.
    * - R11
      - A narrow res_high_po ladder is mostly head resistance and spreads 14% over the res
        corners.
      - medium
      - Two 1.41 um legs at L = 7.6 um, heads about 15% of each leg.
      - count bench taps, every corner
-     - High tap 10.0 mV at tt, 8.5 mV (ff_cold) to 11.9 mV (ss_hot).
+     - High tap 10.0 mV at tt, 8.5 mV (ff_cold) to 11.8 mV (ss_hot), and 7.8 to 12.3 mV at
+       the crossings.
    * - S1
      - The loop count alone cannot tell a slow comparator from a slow swap path: 12 ns edges
        with 22 ns swaps and 16 ns edges with 18 ns swaps read the same count.
@@ -103,8 +120,127 @@ with what that run shows now. Figures are from the full ``signoff run signoff/zc
      - A second 2 us window times the swap path alone in ring mode, and both counts are
        shifted out. The tester gets t_rise + t_fall = 2 us (1/N_loop - 1/N_ring).
      - own row ``count_delay_sum``, every corner, and ``tests/test_count.py``
-     - Loop less ring period 4.4 to 9.1% above the step bench's rise plus fall, against 15%.
+     - Loop less ring period 5.1 to 9.7% above the step bench's rise plus fall, against 15%.
 
 The reviewers also worked through the CPU time of CI, the counter width, TG leakage in test
 mode and mode changes with reset during a test, and found them sound. DC gain at the hot
 corners, extraction and the logic's timing were not checked by hand.
+
+Review of the built circuit
+---------------------------
+
+The first cut was reviewed with three short simulations of its own (delay_10mv at ss_hot with
+inner nets saved, a step from 10 mV held at ss_hot, and a DC sweep of one pin in test mode).
+T1, T2 and T5 are in the test logic, and the logic-side part of T4 goes with them. They wait
+for the logic's next step and are listed here without a fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 18 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - What it shows now
+   * - T1
+     - One count off in either window moves the tester's 2 us (1/N_loop - 1/N_ring) by 9 to
+       19%, and the own row count_delay_sum is held on timed periods, not on the counts read
+       from sdo.
+     - high
+     - Waiting for the logic's next step: a pair of counts that resolves the tester's delay
+       to 5%, and the own row computed from the decoded counts.
+     - own row count_delay_sum on timed periods, every corner
+     - 5.1 to 9.7% on timed periods. The resolution of the counts is not yet fixed.
+   * - T2
+     - The counter is clocked by out through a mux in loop mode, and out's 2.55 ns edge at
+       ss_hot is past the slow Liberty's 1.5 ns maximum transition.
+     - medium
+     - Waiting for the logic's next step: the counter clocked by ring in both windows, no mux.
+     - logic bench, function and count benches
+     - Not changed. The function and count rows hold at every corner.
+   * - T3
+     - Rise and fall at 10 mV 54% apart at ss_hot (10.72 against 6.96 ns), because out1 rests
+       near 0.05 V after a held negative overdrive and climbs 0.68 V to the trip.
+     - medium
+     - Out1 clamped on both sides from replicas that follow the stage-2 trip (U1). The low
+       clamp holds out1 about 0.35 V under the trip, the high clamp about as far above it.
+     - delay_10mv rise and fall and the own row edge_mismatch (at most 25%), every corner;
+       gain and offset rows
+     - Rise and fall 9.41 and 8.61 ns at ss_hot, edge mismatch 9.2 to 19.1% over the corners.
+       Held levels 0.44 and 1.10 V around a 0.74 V trip at tt on the schematic. At -0.1 V
+       common mode and ss_hot the mismatch is 31.0% (crossings), listed in signoff/pending.
+   * - T4
+     - The loop starts each edge from the opposite tap, about 10 mV held, so the tester's delay
+       reads 12.6% short of the 10 mV bench delay at ss_hot.
+     - medium
+     - Stage-1 side: the out1 clamps bring the two starting levels together (T3). Logic
+       side, waiting for the
+       next step: the figure named the delay at the taps, an own row on the decoded counts
+       against delay_10mv's rise plus fall, and its ratio in the datasheet.
+     - count_delay_sum, every corner
+     - Loop less ring period 5.1 to 9.7% above the bench's rise plus fall, against 4.4 to 9.1%
+       before the clamps.
+   * - T5
+     - The count is copied 280 ns after the window falls, which is safe only below a 93 ns
+       period, so a part near the tap can be read mid-increment.
+     - medium
+     - Waiting for the logic's next step: the copy taken after the synchronised enable has
+       fallen, with a time-out (U2).
+     - logic bench with slow oscillators
+     - Not changed.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 18 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - What it shows now
+   * - U1
+     - A clamp at a fixed 0.45 V sits 0.15 V under the trip at ff_hot, costing about 4 mV of
+       offset and taking the gain under 60 dB.
+     - high
+     - The low clamp's gate comes from a replica diode at a twentieth of M4's density with an
+       lvt diode of four clamp units on it, so its level follows the trip. The rule is a
+       current: at most 20 nA at the trip at +3 sigma of its own mismatch at ss_hot and
+       ff_hot. The gain bench does not print it, because the probe's servo stopped the gain
+       bench's operating point (design notes). The clamp bench prints it at every corner.
+     - own rows clamp_at_trip (30 samples, ss_hot and ff_hot) and clamp_nominal (every
+       corner), stage 1's own configuration, gain and offset rows
+     - 15.2 nA at +3 sigma at ff_hot, 4.8 to 11.1 nA without mismatch, 17.2 nA at +3 sigma at
+       ss and 1.98 V, 125 C (crossings). Gain 68.9 dB at ff_hot, offset mean under 0.03 mV.
+   * - U2
+     - With the counter on ring and a 300 ns oscillator, the enable falls up to 47 clk cycles
+       after the window, past a 16-cycle CLOSE.
+     - medium
+     - Waiting for the logic's next step: CLOSE ends on the synchronised fall of the enable,
+       with a time-out of at least 48 cycles.
+     - logic bench with slow oscillators
+     - Not changed.
+   * - U3
+     - Drawn blocks drop their wire loads while out1, out2 and pbias run between cells that
+       stay schematic.
+     - medium
+     - Stated capacitors at the level above, sized from the floorplan: stage 2 abuts stage 1
+       where out1 and pbias meet pin to pin (out1 0.2 fF, out2 0.5 fF in the comparator),
+       pbias 15 fF and out 5 fF in the top level.
+     - every row on the extracted blocks, with the estimates named in the netlists
+     - delay_10mv 9.41 ns at ss_hot with stage 1, stage 2 and the bias bank extracted.
+   * - U4
+     - Extraction could take C_out1 to 45 to 59 fF and the ss_hot rise to 8 to 9 ns even with
+       the clamp.
+     - medium
+     - Each pair row one continuous diffusion with shared drains, out1 and n1 lines crossing
+       no tail metal, M4's drain leaving east as the out1 pin that meets M6 in the abutting
+       stage 2. The mirror was not moved against the pair, since out1 must meet stage 2's pin.
+     - cout1 bench on the extracted stage 1 at every corner, delay_10mv stretch row
+     - C_out1 40.5 fF rising and 70.1 fF falling at ss_hot, out1 wiring 13.1 fF. The ss_hot
+       rise is 9.41 ns, and the 8 ns stretch is missed after three attempts (design notes).

@@ -66,3 +66,12 @@ def test_sampled_rows_count_each_corner_once(cases):
 
     _, spread_clamp = lines_of(text, "clamp_at_trip")
     assert spread_clamp == "| clamp_at_trip | 5.9 | 2.1 | 5.9 | nA | 1 |"
+
+
+def test_equal_figures_name_every_corner(cases):
+    text = tables({"function": {"max": 0}}, read_values(cases / "results_values.csv"))
+
+    judged_function, _ = lines_of(text, "function")
+    assert "| 0  | all 2 | schematic | met |" in judged_function
+    judged_logic, _ = lines_of(text, "logic_bench")
+    assert "| command bench |" in judged_logic

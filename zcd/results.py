@@ -5,7 +5,7 @@ import tomllib
 from pathlib import Path
 
 TYPICAL = "tt"
-VIEWS = {"layout": "extracted", "schematic": "schematic"}
+VIEWS = {"layout": "extracted", "schematic": "schematic", "configured": "command bench"}
 
 # signoff names a run "schematic" while any cell in it is undrawn, as the pin gates and the ladder
 # are, though the drawn blocks in it are simulated as their extraction
@@ -101,6 +101,9 @@ def tables(rows, values):
         row = rows.get(name, {})
         unit = figures[0][2]
         where, value, _, view = worst(row, figures)
+        corners = {corner_of(figure[0]) for figure in figures}
+        if len(corners) > 1 and len({figure[1] for figure in figures}) == 1:
+            where = f"all {len(corners)}"
         low, high = row.get("min"), row.get("max")
         met = (low is None or value >= low) and (high is None or value <= high)
         status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed")
@@ -108,10 +111,9 @@ def tables(rows, values):
         # A row with samples gives mean - 3 sigma and mean + 3 sigma at each corner
         typical = [figure[1] for figure in figures if corner_of(figure[0]) == TYPICAL]
         numbers = [figure[1] for figure in figures]
-        corners = len({corner_of(figure[0]) for figure in figures})
         spread.append(
             f"| {name} | {number(max(typical, key=abs)) if typical else 'not run'} | {number(min(numbers))} "
-            f"| {number(max(numbers))} | {unit} | {corners} |"
+            f"| {number(max(numbers))} | {unit} | {len(corners)} |"
         )
     return "\n".join(judged) + "\n\n" + "\n".join(spread) + "\n"
 

@@ -20,10 +20,10 @@ FINGER_MAX_UM = 5.0
 
 # tt schematic simulations of the drawn netlist (signoff sim ... --schematic), for comparison,
 # and the held levels of out1, which the clamps set, from the cout1 bench at tt
-SIMULATED_TT = {"gain_db": 76.2, "rise10_ns": 5.46, "fall10_ns": 6.31, "delay100_ns": 2.73, "idd_ua": 79.0,
-                "cout1_rise_ff": 25.4, "cout1_fall_ff": 46.7}
-SIMULATED_SS_HOT_RISE10_NS = 7.46  # ss, 125 C, 1.62 V
-HELD_OUT1_TT = {"low": 0.415, "high": 1.121}
+SIMULATED_TT = {"gain_db": 75.6, "rise10_ns": 5.27, "fall10_ns": 5.97, "delay100_ns": 2.74, "idd_ua": 79.0,
+                "cout1_rise_ff": 24.1, "cout1_fall_ff": 43.3}
+SIMULATED_SS_HOT_RISE10_NS = 7.16  # ss, 125 C, 1.62 V
+HELD_OUT1_TT = {"low": 0.440, "high": 1.105}
 
 # Kit threshold matching constants in mV um, used when a table does not carry its own
 AVT_MV_UM = {"nfet_01v8": 3.356, "pfet_01v8": 5.856}
@@ -692,7 +692,7 @@ def comparison(design):
         return f"{percent:+d}%" if percent else "0%"
 
     return wrap(
-        f"The tt schematic simulations of the drawn netlist gave {sim['gain_db']:g} dB of DC gain, "
+        f"The tt simulations of the schematic (signoff sim signoff/zcd.toml BENCH --corner tt --schematic) gave {sim['gain_db']:g} dB of DC gain, "
         f"{sim['rise10_ns']:g} ns rising and {sim['fall10_ns']:g} ns falling at 10 mV, "
         f"{sim['delay100_ns']:g} ns at 100 mV and {sim['idd_ua']:g} uA from vdd with iref, and the 10 mV rise "
         f"took {SIMULATED_SS_HOT_RISE10_NS:g} ns at ss, 125 C, 1.62 V. The estimates here are "
