@@ -141,7 +141,9 @@ latencies, the two counts read from `sdo`, and the out and ring edges in their w
 
 The tests are the pytest suite and a whole `signoff run` on each configuration in `signoff/`
 (the comparator and the three drawn blocks, with the planted faults), followed by the open
-items. The whole test took about 15 minutes on 8 cores (14 minutes 20 seconds for the four sign-off runs),:
+items. The whole test took about 15 minutes on 8 cores (14 minutes 20 seconds for the four
+sign-off runs), and `.ci/run` on a clean clone of commit 06a6ef5 with an empty HOME took 14 minutes
+19 seconds and printed the same tables as above:
 
     make test
 
