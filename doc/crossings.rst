@@ -119,9 +119,12 @@ Ends of the input range
 
 The gain, margins and 10 mV delay benches were run with the inputs' common mode at -0.1 V
 (``crossings/gain_cm_low.sp``, ``margins_cm_low.sp``, ``delay_10mv_cm_low.sp``) and at
-+0.1 V (the ``_cm_high`` decks), beside the committed benches at 0 V. The gain and margins copies
-differ from their benches only in the title line and the ``cm`` parameter, and the delay decks
-set ``cm`` for the same step include as the 10 mV bench. Limits are at least 60 dB of gain,
++0.1 V (the ``_cm_high`` decks), beside the committed benches at 0 V. Each of these decks sets
+``cm`` and includes the same body as its bench at 0 V (``benches/gain_bench.inc``,
+``margins_bench.inc`` and ``delay_step.inc``). The runs here were made while the gain and
+margins decks were still whole copies of their benches, which differed only in ``cm``; the
+same decks as includes give the same figures (gain 66.255 dB and M1 margin 70.6 mV at ss_hot
+and -0.1 V). Limits are at least 60 dB of gain,
 at most 15 ns of delay and at most 25 % of edge mismatch (own row). The margins have no row.
 
 ======= ====== ========= ========== ============= ========== ========== ====================
