@@ -41,8 +41,8 @@ XMC tail clamp_gate out1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 
 
 * HIGH CLAMP REPLICA
 * MRH runs well above M4's density, so high_ref sits above the trip. MNS mirrors MR and takes
-* half of MPU's current through MPR. MPR is two half-width units, so MCP runs at twice its
-* density and out1's high level comes down nearer the trip for the falling edge.
+* half of MPU's current through MPR. MPR is two half-width units, so its larger V_SG puts
+* high_gate lower and MCP holds out1's high level nearer the trip for the falling edge.
 XMPU high_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMRH high_ref high_ref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=3 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPR high_gate high_gate high_ref vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
