@@ -4,10 +4,10 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 CONFIG := signoff/zcd.toml
 
-RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_osc_counter.sv
+RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_ring_counter.sv
 VVP := build/rtl/zcd_test.vvp
 
-.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench
+.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench logic-reset flow
 
 all: rtl layout
 
@@ -76,3 +76,17 @@ logic-bench: $(TB_VVP)
 $(TB_VVP): tb/zcd_test_tb.sv $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ -s zcd_test_tb tb/zcd_test_tb.sv $(RTL)
+
+# RESET TEST
+RESET_VVP := build/tb/zcd_test_reset_tb.vvp
+
+logic-reset: $(RESET_VVP)
+	vvp -n $(RESET_VVP)
+
+$(RESET_VVP): tb/zcd_test_reset_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -o $@ -s zcd_test_reset_tb tb/zcd_test_reset_tb.sv $(RTL)
+
+# STOCK FLOW
+flow:
+	$(PYTHON) flow/run.py

@@ -12,10 +12,10 @@ VSN srcn 0 0
 VSTART start_src 0 pwl(0 0 4500n 0 4500.1n {vdd} 5000n {vdd} 5000.1n 0)
 
 .control
-save v(srcp) v(srcn) v(out) v(ring) v(clk) v(test_mode) v(sdo) v(sdo_valid)
-tran 0.2n 10.4u
+save v(srcp) v(srcn) v(out) v(ring) v(clk) v(test_mode) v(ring_mode) v(sdo) v(sdo_valid)
+tran 0.2n 19.5u
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt v(srcp) v(srcn) v(out) v(ring) v(clk) v(test_mode) v(sdo) v(sdo_valid)
+wrdata function.txt v(srcp) v(srcn) v(out) v(ring) v(clk) v(test_mode) v(ring_mode) v(sdo) v(sdo_valid)
 .endc
 .end

@@ -24,9 +24,11 @@ RSN srcn inn 1k
 
 * DEVICE UNDER TEST AND LOGIC
 XDUT vdd 0 inp inn iref out test_mode ring_mode ring zcd
-XLOGIC vdd_logic 0 clk rst_n start out ring test_mode ring_mode sdo sdo_valid zcd_logic
+XLOGIC vdd_logic 0 clk rst_n start ring test_mode ring_mode sdo sdo_valid zcd_logic
 
 * LOADS
 * 50 fF of gate-driver inputs on out
 XL16 out 0 0 vdd_logic vdd_logic load16 sky130_fd_sc_hd__inv_16
 XL8 out 0 0 vdd_logic vdd_logic load8 sky130_fd_sc_hd__inv_8
+* the counter's clock buffer on ring
+XLR ring 0 0 vdd_logic vdd_logic load_ring sky130_fd_sc_hd__clkbuf_1

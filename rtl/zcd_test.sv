@@ -1,11 +1,10 @@
-// Test logic of the zero-current detector: window, loop counter and read-out.
+// Test logic of the zero-current detector: windows, ring counter, period timer and read-out.
 `timescale 1ns/1ps
 
 module zcd_test (
     input  logic clk,
     input  logic rst_n,
     input  logic start,
-    input  logic osc,
     input  logic ring,
     output logic test_mode,
     output logic ring_mode,
@@ -14,7 +13,10 @@ module zcd_test (
 );
 
     logic       window;
+    logic       request;
     logic       clear;
+    logic       enable;
+    logic       timing;
     logic [9:0] count;
 
     zcd_test_control control (
@@ -22,22 +24,26 @@ module zcd_test (
         .rst_n     (rst_n),
         .start     (start),
         .count     (count),
+        .enable    (enable),
+        .timing    (timing),
         .test_mode (test_mode),
         .ring_mode (ring_mode),
         .window    (window),
+        .request   (request),
         .clear     (clear),
         .sdo       (sdo),
         .sdo_valid (sdo_valid)
     );
 
-    zcd_osc_counter counter (
-        .osc       (osc),
-        .ring      (ring),
-        .ring_mode (ring_mode),
-        .rst_n     (rst_n),
-        .clear     (clear),
-        .window    (window),
-        .count     (count)
+    zcd_ring_counter counter (
+        .ring    (ring),
+        .rst_n   (rst_n),
+        .clear   (clear),
+        .window  (window),
+        .request (request),
+        .enable  (enable),
+        .timing  (timing),
+        .count   (count)
     );
 
 endmodule

@@ -17,16 +17,18 @@ CLOCK_TO_OUT = 0.5e-9
 SWING = 20e-3
 LATENCY = 5e-9
 LOOP_EDGES = 35
-RING_EDGES = 50
+LOOP_TIME = 290         # 100 periods of 58 ns in 20 ns cycles
+RING_TIME = 200         # 100 periods of 40 ns
+SWAP = 21e-9            # ring follows out through the swap delay in the loop phase
 
 # Ramps as (start, length, upward). The +-10 mV points sit a quarter of the length either
 # side of zero, 20 ns on the fast ramps and 50 ns on the slow ones.
 RAMPS = [(50e-9, 80e-9, True), (250e-9, 80e-9, False), (450e-9, 200e-9, True), (800e-9, 200e-9, False)]
 START_CYCLE = 55        # clk edge that raises test_mode, at 1110 ns
 LOOP_WINDOW = (16, 116)
-RING_WINDOW = (148, 248)
-READOUT_CYCLE = 256
-END_CYCLE = 280
+RING_MODE_CYCLE = 340   # cycles after START_CYCLE
+READOUT_CYCLE = 572
+END_CYCLE = 620
 
 
 # SYNTHETIC BENCH
@@ -49,17 +51,17 @@ def digital(changes, start=0):
     return points, [VDD * value for value in values]
 
 
-def oscillation(first, period, until):
+def oscillation(first, period, until, delay=0.0):
     rises = np.arange(first, until, period)
-    return rises, [(moment + offset, level) for moment in rises for offset, level in ((0, 1), (period / 2, 0))]
+    return rises, [(moment + delay + offset, level) for moment in rises for offset, level in ((0, 1), (period / 2, 0))]
 
 
-def word(value):
-    return [int(bit) for bit in f"{value:010b}"]
+def word(value, width):
+    return [int(bit) for bit in f"{value:0{width}b}"]
 
 
-def function_bench(decisions=None, loop_period=58e-9, ring_period=40e-9, counts=None, mode_changes=None, mode_start=0, end_cycle=END_CYCLE):
-    """Columns of the whole-circuit bench, and the out and ring edges inside the two count windows."""
+def function_bench(decisions=None, loop_period=58e-9, ring_period=40e-9, words=None, mode_changes=None, mode_start=0, end_cycle=END_CYCLE):
+    """Columns of the whole-circuit bench, and the out edges inside the loop window."""
     signals = {}
 
     # INPUT RAMPS
@@ -76,26 +78,28 @@ def function_bench(decisions=None, loop_period=58e-9, ring_period=40e-9, counts=
         decisions = [[(LATENCY, upward)] for _, _, upward in RAMPS]
     changes = [(zero(ramp) + delay, int(rising)) for ramp, edges in enumerate(decisions) for delay, rising in edges]
 
-    # CLOCK AND TEST MODE
-    clk_rises = [clk_edge(cycle) for cycle in range(START_CYCLE + END_CYCLE)]
+    # CLOCK AND MODES
+    clk_rises = [clk_edge(cycle) for cycle in range(START_CYCLE + end_cycle)]
     signals["v(clk)"] = digital([(moment + offset, level) for moment in clk_rises for offset, level in ((0, 1), (PERIOD / 2, 0))])
     raised = clk_edge(START_CYCLE) + CLOCK_TO_OUT
-    signals["v(test_mode)"] = digital([(raised, 1)] if mode_changes is None else mode_changes, mode_start)
+    ring_raised = clk_edge(START_CYCLE + RING_MODE_CYCLE) + CLOCK_TO_OUT
+    ring_lowered = clk_edge(START_CYCLE + READOUT_CYCLE + 33) + CLOCK_TO_OUT
+    signals["v(test_mode)"] = digital([(raised, 1), (ring_lowered, 0)] if mode_changes is None else mode_changes, mode_start)
+    signals["v(ring_mode)"] = digital([(ring_raised, 1), (ring_lowered, 0)])
 
     # LOOP AND RING
     loop_open, loop_close = (clk_edge(START_CYCLE + cycle) for cycle in LOOP_WINDOW)
-    ring_open, ring_close = (clk_edge(START_CYCLE + cycle) for cycle in RING_WINDOW)
-    loop_rises, loop_changes = oscillation(raised + 103.3e-9, loop_period, loop_close + 280e-9) if loop_period else ([], [])
-    ring_rises, ring_changes = oscillation(ring_open - 152.9e-9, ring_period, ring_close + 80e-9) if ring_period else ([], [])
+    loop_rises, loop_changes = oscillation(raised + 103.3e-9, loop_period, ring_raised - 30e-9) if loop_period else ([], [])
+    _, swap_changes = oscillation(raised + 103.3e-9, loop_period, ring_raised - 30e-9, SWAP) if loop_period else ([], [])
+    _, ring_changes = oscillation(ring_raised + 62.9e-9, ring_period, ring_lowered) if ring_period else ([], [])
     signals["v(out)"] = digital(changes + loop_changes)
-    signals["v(ring)"] = digital(ring_changes)
-    edges = (
-        sum(loop_open <= moment < loop_close for moment in loop_rises),
-        sum(ring_open <= moment < ring_close for moment in ring_rises),
-    )
+    signals["v(ring)"] = digital(swap_changes + ring_changes)
+    edges = sum(loop_open <= moment < loop_close for moment in loop_rises)
 
     # READ-OUT
-    bits = sum((word(count) for count in (counts or edges)), [])
+    if words is None:
+        words = (edges, LOOP_TIME if loop_period else 0, RING_TIME if ring_period else 0)
+    bits = sum((word(value, width) for value, width in zip(words, (10, 11, 11))), [])
     launch = [clk_edge(START_CYCLE + READOUT_CYCLE + index) + CLOCK_TO_OUT for index in range(len(bits) + 1)]
     signals["v(sdo)"] = digital(list(zip(launch, [*bits, 0])))
     signals["v(sdo_valid)"] = digital([(launch[0], 1), (launch[-1], 0)])
@@ -123,16 +127,17 @@ def with_ramp(ramp, edges):
 
 # GOOD CIRCUIT
 def test_clean_run(tmp_path, write_waveform):
-    figures, faults, (loop_edges, ring_edges) = run_bench(tmp_path / "function.txt", write_waveform)
+    figures, faults, loop_edges = run_bench(tmp_path / "function.txt", write_waveform)
 
     assert faults == []
     assert figures["errors"] == 0
     assert figures["decisions"] == 4
     for index in range(1, 5):
         assert figures[f"latency_{index}_ns"] == pytest.approx(5.0, abs=0.05)
-    assert (loop_edges, ring_edges) == (LOOP_EDGES, RING_EDGES)
+    assert loop_edges == LOOP_EDGES
     assert (figures["loop_count"], figures["loop_edges"]) == (LOOP_EDGES, LOOP_EDGES)
-    assert (figures["ring_count"], figures["ring_edges"]) == (RING_EDGES, RING_EDGES)
+    assert (figures["loop_time"], figures["loop_time_expected"]) == (LOOP_TIME, pytest.approx(LOOP_TIME, abs=1e-6))
+    assert (figures["ring_time"], figures["ring_time_expected"]) == (RING_TIME, pytest.approx(RING_TIME, abs=1e-6))
 
 
 def test_latency_follows_each_ramp(tmp_path, write_waveform):
@@ -239,31 +244,53 @@ def test_every_fault_counted(tmp_path, write_waveform):
 
 
 # READ-OUT
-@pytest.mark.parametrize("word_index, offset, error", [(0, 2, True), (0, -2, True), (0, 1, False), (0, -1, False), (1, 2, True), (1, -2, True), (1, 1, False), (1, -1, False)])
-def test_count_against_edges(tmp_path, write_waveform, word_index, offset, error):
-    counts = [LOOP_EDGES, RING_EDGES]
-    counts[word_index] += offset
-    name = ("loop", "ring")[word_index]
+@pytest.mark.parametrize("offset, error", [(2, True), (-2, True), (1, False), (-1, False)])
+def test_count_against_edges(tmp_path, write_waveform, offset, error):
+    words = (LOOP_EDGES + offset, LOOP_TIME, RING_TIME)
 
-    figures, faults, edges = run_bench(tmp_path / "function.txt", write_waveform, counts=counts)
+    figures, faults, edges = run_bench(tmp_path / "function.txt", write_waveform, words=words)
 
-    assert edges == (LOOP_EDGES, RING_EDGES)
-    assert figures[f"{name}_count"] == counts[word_index]
-    assert faults == ([f"{name} count {counts[word_index]} against {edges[word_index]} edges in its window"] if error else [])
+    assert edges == LOOP_EDGES
+    assert figures["loop_count"] == LOOP_EDGES + offset
+    assert faults == ([f"loop count {LOOP_EDGES + offset} against {LOOP_EDGES} edges in its window"] if error else [])
     assert figures["errors"] == int(error)
     assert figures["decisions"] == 4
 
 
-@pytest.mark.parametrize("name", ["loop", "ring"])
-def test_dead_oscillator(tmp_path, write_waveform, name):
-    options = {f"{name}_period": None}
-    counts = [0, RING_EDGES] if name == "loop" else [LOOP_EDGES, 0]
+@pytest.mark.parametrize("name, offset, error", [("loop", 3, True), ("loop", -3, True), ("loop", 2, False), ("ring", 3, True), ("ring", -3, True), ("ring", -2, False)])
+def test_time_against_periods(tmp_path, write_waveform, name, offset, error):
+    times = {"loop": LOOP_TIME, "ring": RING_TIME}
+    times[name] += offset
 
-    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, counts=counts, **options)
+    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, words=(LOOP_EDGES, times["loop"], times["ring"]))
 
-    assert figures[f"{name}_edges"] == 0
-    assert faults == [f"{name} count is 0: no oscillation in test mode"]
+    expected = {"loop": LOOP_TIME, "ring": RING_TIME}[name]
+    assert figures[f"{name}_time"] == times[name]
+    assert faults == ([f"{name} time {times[name]} cycles against {expected:.1f} from the ring's periods"] if error else [])
+    assert figures["errors"] == int(error)
+
+
+def test_dead_loop(tmp_path, write_waveform):
+    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, loop_period=None)
+
+    assert (figures["loop_count"], figures["loop_edges"], figures["loop_time"]) == (0, 0, 0)
+    assert faults == ["loop count is 0: no oscillation in test mode", "loop time is 0: timed out"]
+    assert figures["errors"] == 2
+
+
+def test_dead_ring(tmp_path, write_waveform):
+    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, ring_period=None)
+
+    assert figures["ring_time"] == 0
+    assert np.isnan(figures["ring_time_expected"])
+    assert faults == ["ring time is 0: timed out"]
     assert figures["errors"] == 1
+
+
+def test_time_read_from_a_dead_ring(tmp_path, write_waveform):
+    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, ring_period=None, words=(LOOP_EDGES, LOOP_TIME, RING_TIME))
+
+    assert faults == [f"ring time {RING_TIME} cycles, but ring has too few edges in the ring phase to time"]
 
 
 # BOTH ORDERS
@@ -283,14 +310,12 @@ def test_faults_on_two_ramps(tmp_path, write_waveform, first, second):
     assert figures["latency_3_ns"] == pytest.approx(slow[second] * 1e9, abs=0.05)
 
 
-@pytest.mark.parametrize("offsets, name", [((2, -1), "loop"), ((1, 2), "ring"), ((-2, 1), "loop"), ((-1, -2), "ring")])
-def test_one_word_off(tmp_path, write_waveform, offsets, name):
-    counts = [LOOP_EDGES + offsets[0], RING_EDGES + offsets[1]]
-
-    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, counts=counts)
+@pytest.mark.parametrize("words, name", [((LOOP_EDGES + 2, LOOP_TIME + 1, RING_TIME), "loop count"), ((LOOP_EDGES + 1, LOOP_TIME, RING_TIME - 4), "ring time"), ((LOOP_EDGES - 1, LOOP_TIME + 5, RING_TIME), "loop time")])
+def test_one_word_off(tmp_path, write_waveform, words, name):
+    figures, faults, _ = run_bench(tmp_path / "function.txt", write_waveform, words=words)
 
     assert len(faults) == 1
-    assert faults[0].startswith(f"{name} count")
+    assert faults[0].startswith(name)
     assert figures["errors"] == 1
 
 
@@ -323,8 +348,14 @@ def bad_waveform(kind, folder, write_waveform):
         time, columns, _ = function_bench(mode_changes=[(30e-9, 0)], mode_start=1)
         return write_waveform(folder / "function.txt", time, columns), "test_mode never rises"
     if kind == "ends early":
-        time, columns, _ = function_bench(end_cycle=200)
-        return write_waveform(folder / "function.txt", time, columns), "ends before the ring window closes"
+        time, columns, _ = function_bench(end_cycle=100)
+        return write_waveform(folder / "function.txt", time, columns), "ends before the loop window closes"
+    if kind == "no ring phase":
+        time, columns, _ = function_bench(end_cycle=300)
+        return write_waveform(folder / "function.txt", time, columns), "ring_mode never rises after test_mode"
+    if kind == "ring phase open":
+        time, columns, _ = function_bench(end_cycle=500)
+        return write_waveform(folder / "function.txt", time, columns), "ends before ring_mode falls"
     raise ValueError(kind)
 
 
@@ -353,7 +384,7 @@ def test_command_line_refuses(tmp_path, write_waveform, root, kind):
 
 @pytest.mark.parametrize(
     "kind",
-    ["wrong columns", "ends early", "test_mode only falls"],
+    ["wrong columns", "ends early", "no ring phase", "ring phase open", "test_mode only falls"],
 )
 def test_main_refuses(tmp_path, write_waveform, monkeypatch, capsys, kind):
     for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:

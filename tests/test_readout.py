@@ -23,7 +23,7 @@ def digital(time, changes, start=0):
     return values
 
 
-def shift_out(bits, first_cycle=5, cycles=40):
+def shift_out(bits, first_cycle=5, cycles=48):
     # Bits change just after the rising clk edges, as the logic's flops do
     time = np.arange(0, cycles * PERIOD, 50e-12)
     edges = [cycle * PERIOD for cycle in range(1, cycles)]
@@ -35,34 +35,44 @@ def shift_out(bits, first_cycle=5, cycles=40):
     return time, clk, sdo, sdo_valid
 
 
-def word(value):
-    return [int(bit) for bit in f"{value:010b}"]
+def word(value, width):
+    return [int(bit) for bit in f"{value:0{width}b}"]
 
 
-def test_decode_counts():
-    bits = word(35) + word(50)
+def readout_bits(loop_count=35, loop_time=291, ring_time=1034):
+    return word(loop_count, 10) + word(loop_time, 11) + word(ring_time, 11)
+
+
+def test_decode_words():
+    bits = readout_bits()
 
     readout = decode_sdo(*shift_out(bits), VDD)
 
     assert readout.bits == bits
-    assert readout.loop_count == 35
-    assert readout.ring_count == 50
+    assert (readout.loop_count, readout.loop_time, readout.ring_time) == (35, 291, 1034)
 
 
-def test_decode_counts_swapped_words():
-    readout = decode_sdo(*shift_out(word(50) + word(35)), VDD)
+def test_decode_words_swapped_times():
+    readout = decode_sdo(*shift_out(readout_bits(loop_time=1034, ring_time=291)), VDD)
 
-    assert (readout.loop_count, readout.ring_count) == (50, 35)
+    assert (readout.loop_count, readout.loop_time, readout.ring_time) == (35, 1034, 291)
 
 
-@pytest.mark.parametrize("bits", [word(35) + word(50)[:-1], word(35) + word(50) + [1]])
+def test_decode_word_edges():
+    # the widest values of each word, and a time of one cycle that a shifted boundary would move
+    readout = decode_sdo(*shift_out(readout_bits(loop_count=1023, loop_time=1, ring_time=2047)), VDD)
+
+    assert (readout.loop_count, readout.loop_time, readout.ring_time) == (1023, 1, 2047)
+
+
+@pytest.mark.parametrize("bits", [readout_bits()[:-1], readout_bits() + [1]])
 def test_wrong_bit_count(bits):
-    with pytest.raises(ReadoutError, match=f"{len(bits)} bits shifted out while sdo_valid is high, expected 20"):
+    with pytest.raises(ReadoutError, match=f"{len(bits)} bits shifted out while sdo_valid is high, expected 32"):
         decode_sdo(*shift_out(bits), VDD)
 
 
 def test_never_valid():
-    time, clk, sdo, _ = shift_out(word(35) + word(50))
+    time, clk, sdo, _ = shift_out(readout_bits())
 
     with pytest.raises(ReadoutError, match="sdo_valid is never high"):
         decode_sdo(time, clk, sdo, np.zeros_like(time), VDD)
@@ -91,7 +101,7 @@ def test_window_never_closes():
 
 
 def test_command_line(tmp_path, write_waveform):
-    time, clk, sdo, sdo_valid = shift_out(word(35) + word(50))
+    time, clk, sdo, sdo_valid = shift_out(readout_bits())
     path = write_waveform(tmp_path / "count.dat", time, {"v(clk)": clk, "v(sdo)": sdo, "v(sdo_valid)": sdo_valid})
 
     result = subprocess.run(
@@ -102,14 +112,14 @@ def test_command_line(tmp_path, write_waveform):
     )
 
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "loop_count = 35\nring_count = 50\n"
+    assert result.stdout == "loop_count = 35\nloop_time = 291\nring_time = 1034\n"
 
 
 def test_command_line_wrong_bit_count(tmp_path, write_waveform, capsys):
-    time, clk, sdo, sdo_valid = shift_out(word(35) + word(50)[:-1])
+    time, clk, sdo, sdo_valid = shift_out(readout_bits()[:-1])
     path = write_waveform(tmp_path / "count.dat", time, {"v(clk)": clk, "v(sdo)": sdo, "v(sdo_valid)": sdo_valid})
 
     assert main([str(path), "--vdd", "1.8"]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "19 bits" in captured.err
+    assert "31 bits" in captured.err

@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 from zcd.deck import ROOT, DeckError, expand, run, signoff_files
-from zcd.delay import DelayError, measure_edges, worst_delays
-from zcd.function import FunctionError, count_windows
+from zcd.delay import DelayError, measure_edges, measure_file, worst_delays
+from zcd.function import PERIODS, FunctionError, clock_period, loop_window, mode_phases
 from zcd.readout import ReadoutError, decode_sdo
 from zcd.waveform import WaveformError, crossings, read_waveform, supply_from_environment
 
@@ -17,14 +17,30 @@ class CountError(Exception):
     pass
 
 
+def transition_times(time, signal, vdd):
+    """10 to 90% time of each edge that passes both levels before the next edge starts."""
+    low_times, low_rising = crossings(time, signal, 0.1 * vdd)
+    high_times, high_rising = crossings(time, signal, 0.9 * vdd)
+    found = []
+    for starts, ends in ((low_times[low_rising], high_times[high_rising]), (high_times[~high_rising], low_times[~low_rising])):
+        for index, moment in enumerate(starts):
+            following = starts[index + 1] if index + 1 < starts.size else np.inf
+            reached = ends[(ends > moment) & (ends < following)]
+            if reached.size:
+                found.append(reached[0] - moment)
+    return np.array(found)
+
+
 def loop_figures(path, vdd):
-    """Taps, swap delays and half-periods of the loop inside its count window, and the read-out."""
-    wave = read_waveform(path, ["v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(sdo)", "v(sdo_valid)",
+    """Taps, swap delays and half-periods of the loop inside its count window, the ring period, and the read-out."""
+    wave = read_waveform(path, ["v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(ring_mode)", "v(sdo)", "v(sdo_valid)",
                                 "v(xdut.inp_core)", "v(xdut.inn_core)", "v(xdut.tap_high)"])
-    time, out = wave.time, wave["v(out)"]
+    time, out, ring = wave.time, wave["v(out)"], wave["v(ring)"]
     core = wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"]
-    (start, stop), (ring_start, ring_stop) = count_windows(time, wave["v(clk)"], wave["v(test_mode)"], vdd)
+    start, stop = loop_window(time, wave["v(clk)"], wave["v(test_mode)"], vdd)
+    _, (ring_start, ring_stop) = mode_phases(time, wave["v(test_mode)"], wave["v(ring_mode)"], vdd)
     readout = decode_sdo(time, wave["v(clk)"], wave["v(sdo)"], wave["v(sdo_valid)"], vdd)
+    cycle = clock_period(time, wave["v(clk)"], vdd)
 
     out_times, out_rising = crossings(time, out, vdd / 2)
     swap_times, swap_rising = crossings(time, core, 0.0)
@@ -49,10 +65,17 @@ def loop_figures(path, vdd):
     low = gaps[~out_rising[:-1]]
 
     # RING PERIOD
-    ring_times, ring_rising = crossings(time, wave["v(ring)"], vdd / 2)
-    ring_rises = ring_times[ring_rising & (ring_times > ring_start) & (ring_times < ring_stop)]
+    ring_times, ring_rising = crossings(time, ring, vdd / 2)
+    ring_rises = ring_times[ring_rising & (ring_times > ring_start + cycle) & (ring_times < ring_stop)]
     if ring_rises.size < 3:
-        raise CountError(f"the ring gives {ring_rises.size} rising edges in its window, too few to time")
+        raise CountError(f"the ring gives {ring_rises.size} rising edges in ring mode, too few to time")
+
+    # RING EDGES
+    # ring clocks the counter in both modes, so its edges are held to the logic's transition limit
+    in_test = (time > start) & (time < ring_stop)
+    edges = transition_times(time[in_test], ring[in_test], vdd)
+    if not edges.size:
+        raise CountError("ring has no whole edge in test mode")
 
     # TAPS AT THE CORE
     before = swap_times[(swap_times > start) & (swap_times < stop)] - SETTLE
@@ -67,8 +90,11 @@ def loop_figures(path, vdd):
         "half_high_ns": 1e9 * float(np.mean(high)),
         "half_low_ns": 1e9 * float(np.mean(low)),
         "ring_period_ns": 1e9 * float(np.mean(np.diff(ring_rises))),
+        "ring_transition_ns": 1e9 * float(np.max(edges)),
+        "clock_period_ns": 1e9 * cycle,
         "loop_count": readout.loop_count,
-        "ring_count": readout.ring_count,
+        "loop_time": readout.loop_time,
+        "ring_time": readout.ring_time,
     }
 
 
@@ -79,20 +105,35 @@ def step_figures(path, vdd):
     return {"step_rise_ns": figures["rise_ns"], "step_fall_ns": figures["fall_ns"]}
 
 
+def delay10_figures(path, vdd):
+    figures = measure_file(path, vdd, inp="v(srcp)", inn="v(srcn)")
+    return {"delay10_rise_ns": figures["rise_ns"], "delay10_fall_ns": figures["fall_ns"]}
+
+
 def predict(figures):
     period = figures["step_rise_ns"] + figures["step_fall_ns"] + figures["swap_up_ns"] + figures["swap_down_ns"]
     predicted = WINDOW / (period * 1e-9)
     result = {"predicted_period_ns": period, "predicted_count": predicted,
               "error_pct": 100 * (figures["loop_count"] - predicted) / predicted}
-    # The tester subtracts the ring period from the loop period to get the comparator's own
-    # rise plus fall. Held here against the step bench with the periods as timed, since the
-    # counts add a known quantisation on top, printed as the resolution of one count each.
-    step_sum = figures["step_rise_ns"] + figures["step_fall_ns"]
-    loop_minus_ring = figures["half_high_ns"] + figures["half_low_ns"] - figures["ring_period_ns"]
-    result["delay_sum_error_pct"] = 100 * (loop_minus_ring - step_sum) / step_sum
-    if figures["loop_count"] and figures["ring_count"]:
-        result["tester_delay_sum_ns"] = 1e9 * WINDOW * (1 / figures["loop_count"] - 1 / figures["ring_count"])
-        result["delay_sum_resolution_ns"] = 1e9 * WINDOW * (1 / figures["loop_count"] ** 2 + 1 / figures["ring_count"] ** 2)
+
+    # TESTER'S DELAY AT THE TAPS
+    # The loop period less the ring period, each timed over PERIODS periods in clk cycles and
+    # decoded from sdo, is the comparator's rise plus fall between the taps. Each time is exact
+    # to one cycle, so the figure is exact to two cycles over PERIODS.
+    result["timed_delay_sum_ns"] = figures["half_high_ns"] + figures["half_low_ns"] - figures["ring_period_ns"]
+    if figures["loop_time"] and figures["ring_time"]:
+        cycle = figures["clock_period_ns"] / PERIODS
+        tester = (figures["loop_time"] - figures["ring_time"]) * cycle
+        step_sum = figures["step_rise_ns"] + figures["step_fall_ns"]
+        result["tester_delay_sum_ns"] = tester
+        result["delay_sum_error_pct"] = 100 * (tester - step_sum) / step_sum
+        result["tester_resolution_ns"] = 2 * cycle
+        if tester > 0:
+            result["tester_resolution_pct"] = 100 * 2 * cycle / tester
+        if "delay10_rise_ns" in figures:
+            bench_sum = figures["delay10_rise_ns"] + figures["delay10_fall_ns"]
+            result["tap_delay_ratio"] = tester / bench_sum
+            result["tester_vs_delay10_pct"] = 100 * (tester - bench_sum) / bench_sum
     return result
 
 
@@ -112,6 +153,9 @@ def main(argv=None):
         taps = f".param tap_high={figures['tap_high_mv'] * 1e-3:.6g} tap_low={figures['tap_low_mv'] * 1e-3:.6g}\n"
         run(top + taps + expand(ROOT / "benches/count_step.inc", folder) + ".end\n", folder, "step")
         figures |= step_figures(folder / "step.txt", vdd)
+
+        run(top + ".param od=10m cm=0\n" + expand(ROOT / "benches/delay_step.inc", folder) + ".end\n", folder, "delay")
+        figures |= delay10_figures(folder / "delay.txt", vdd)
         figures |= predict(figures)
     except (DeckError, WaveformError, ReadoutError, FunctionError, DelayError, CountError) as error:
         print(f"zcd.count: {error}", file=sys.stderr)

@@ -12,10 +12,11 @@ from zcd.waveform import WaveformError, crossings, find_file, read_waveform, sup
 OFFSET_LIMIT = 10e-3
 DELAY_LIMIT = 15e-9
 
-# Window of each count, in clk cycles after the edge that raises test_mode
+# Window of the loop count, in clk cycles after the edge that raises test_mode
 LOOP_WINDOW = (16, 116)
-RING_WINDOW = (148, 248)
 LEAST_COUNT = 1
+PERIODS = 100           # ring periods timed in clk cycles in each mode
+TIME_TOLERANCE = 2      # clk cycles, one at each end of the timed span
 
 
 class FunctionError(Exception):
@@ -75,49 +76,96 @@ def ramp_decisions(time, vin, out, vdd, start, stop):
     return decisions
 
 
-def count_windows(time, clk, test_mode, vdd):
-    """Loop and ring windows, from the clk edge that raised test_mode."""
-    times, rising = crossings(time, test_mode, vdd / 2)
+def first_rise(time, signal, vdd, name):
+    times, rising = crossings(time, signal, vdd / 2)
     raised = times[rising]
     if not raised.size:
-        raise FunctionError("test_mode never rises, so no test sequence ran")
+        raise FunctionError(f"{name} never rises, so no test sequence ran")
+    return raised[0]
+
+
+def loop_window(time, clk, test_mode, vdd):
+    """The 2 us loop window, from the clk edge that raised test_mode."""
+    raised = first_rise(time, test_mode, vdd, "test_mode")
     edges = rising_edges(time, clk, vdd)
-    before = np.flatnonzero(edges <= raised[0])
+    before = np.flatnonzero(edges <= raised)
     if not before.size:
         raise FunctionError("no clk edge before test_mode rises")
     first = before[-1]
-    if first + RING_WINDOW[1] >= edges.size:
-        raise FunctionError("the waveform ends before the ring window closes")
-    return [(edges[first + open_], edges[first + close]) for open_, close in (LOOP_WINDOW, RING_WINDOW)]
+    if first + LOOP_WINDOW[1] >= edges.size:
+        raise FunctionError("the waveform ends before the loop window closes")
+    return edges[first + LOOP_WINDOW[0]], edges[first + LOOP_WINDOW[1]]
+
+
+def mode_phases(time, test_mode, ring_mode, vdd):
+    """Loop phase (test_mode up to ring_mode rising) and ring phase (ring_mode high)."""
+    start = first_rise(time, test_mode, vdd, "test_mode")
+    times, rising = crossings(time, ring_mode, vdd / 2)
+    ring_open = times[rising & (times > start)]
+    if not ring_open.size:
+        raise FunctionError("ring_mode never rises after test_mode, so the ring was never timed")
+    ring_close = times[~rising & (times > ring_open[0])]
+    if not ring_close.size:
+        raise FunctionError("the waveform ends before ring_mode falls")
+    return (start, ring_open[0]), (ring_open[0], ring_close[0])
+
+
+def clock_period(time, clk, vdd):
+    edges = rising_edges(time, clk, vdd)
+    if edges.size < 2:
+        raise FunctionError("clk has fewer than two rising edges")
+    return float(np.median(np.diff(edges)))
+
+
+def timed_cycles(time, ring, vdd, start, stop, period):
+    """PERIODS mean periods of ring between start and stop, in clk cycles; None with too few edges."""
+    edges = rising_edges(time, ring, vdd)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        return None
+    return round(PERIODS * (edges[-1] - edges[0]) / (edges.size - 1) / period, 3)
 
 
 def evaluate(path, vdd):
-    wave = read_waveform(path, ["v(srcp)", "v(srcn)", "v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(sdo)", "v(sdo_valid)"])
+    names = ["v(srcp)", "v(srcn)", "v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(ring_mode)", "v(sdo)", "v(sdo_valid)"]
+    wave = read_waveform(path, names)
     time = wave.time
     vin = wave["v(srcp)"] - wave["v(srcn)"]
-    out, ring, clk, test_mode = wave["v(out)"], wave["v(ring)"], wave["v(clk)"], wave["v(test_mode)"]
+    out, ring, clk = wave["v(out)"], wave["v(ring)"], wave["v(clk)"]
 
-    (loop_open, loop_close), (ring_open, ring_close) = count_windows(time, clk, test_mode, vdd)
-    times, rising = crossings(time, test_mode, vdd / 2)
-    decisions = ramp_decisions(time, vin, out, vdd, time[0], times[rising][0])
+    loop_open, loop_close = loop_window(time, clk, wave["v(test_mode)"], vdd)
+    (loop_start, loop_stop), (ring_start, ring_stop) = mode_phases(time, wave["v(test_mode)"], wave["v(ring_mode)"], vdd)
+    decisions = ramp_decisions(time, vin, out, vdd, time[0], loop_start)
 
     readout = decode_sdo(time, clk, wave["v(sdo)"], wave["v(sdo_valid)"], vdd)
     loop_edges = count_rising_edges(time, out, vdd, loop_open, loop_close)
-    ring_edges = count_rising_edges(time, ring, vdd, ring_open, ring_close)
+    period = clock_period(time, clk, vdd)
+    expected = {
+        "loop": timed_cycles(time, ring, vdd, loop_open, loop_stop - period, period),
+        "ring": timed_cycles(time, ring, vdd, ring_start + period, ring_stop, period),
+    }
 
     faults = [f"ramp {index + 1}: {fault}" for index, decision in enumerate(decisions) for fault in decision.faults()]
-    for name, count, edges in (("loop", readout.loop_count, loop_edges), ("ring", readout.ring_count, ring_edges)):
-        if abs(count - edges) > 1:
-            faults.append(f"{name} count {count} against {edges} edges in its window")
-        if count < LEAST_COUNT:
-            faults.append(f"{name} count is {count}: no oscillation in test mode")
+    if abs(readout.loop_count - loop_edges) > 1:
+        faults.append(f"loop count {readout.loop_count} against {loop_edges} edges in its window")
+    if readout.loop_count < LEAST_COUNT:
+        faults.append(f"loop count is {readout.loop_count}: no oscillation in test mode")
+    for name, cycles in (("loop", readout.loop_time), ("ring", readout.ring_time)):
+        if cycles == 0:
+            faults.append(f"{name} time is 0: timed out")
+        elif expected[name] is None:
+            faults.append(f"{name} time {cycles} cycles, but ring has too few edges in the {name} phase to time")
+        elif abs(cycles - expected[name]) > TIME_TOLERANCE:
+            faults.append(f"{name} time {cycles} cycles against {expected[name]:.1f} from the ring's periods")
 
     figures = {f"latency_{index + 1}_ns": decision.latency() * 1e9 for index, decision in enumerate(decisions)}
     figures |= {
         "loop_count": readout.loop_count,
         "loop_edges": loop_edges,
-        "ring_count": readout.ring_count,
-        "ring_edges": ring_edges,
+        "loop_time": readout.loop_time,
+        "loop_time_expected": float("nan") if expected["loop"] is None else expected["loop"],
+        "ring_time": readout.ring_time,
+        "ring_time_expected": float("nan") if expected["ring"] is None else expected["ring"],
         "decisions": sum(not decision.faults() for decision in decisions),
         "errors": len(faults),
     }

@@ -6,8 +6,8 @@ import numpy as np
 
 from zcd.waveform import WaveformError, crossings, find_file, read_waveform, supply_from_environment
 
-WORD_BITS = 10
-WORDS = ("loop_count", "ring_count")    # shifted out in this order, MSB first
+# Words in the order shifted out, MSB first, with their widths
+WORDS = (("loop_count", 10), ("loop_time", 11), ("ring_time", 11))
 SAMPLE_LEAD = 1e-9  # the logic moves its outputs just after the clk edge, so sample before it
 
 
@@ -18,8 +18,9 @@ class ReadoutError(Exception):
 @dataclass
 class Readout:
     bits: list
-    loop_count: int
-    ring_count: int
+    loop_count: int     # ring edges in the 2 us loop window
+    loop_time: int      # clk cycles over 100 loop periods, zero on a time-out
+    ring_time: int      # clk cycles over 100 ring periods, zero on a time-out
 
 
 def rising_edges(time, signal, vdd):
@@ -50,12 +51,16 @@ def decode_sdo(time, clk, sdo, sdo_valid, vdd, lead=SAMPLE_LEAD):
         raise ReadoutError("sdo_valid is never high at a clk edge")
 
     bits = [int(value) for value in np.interp(edges[valid], time, sdo) > vdd / 2]
-    expected = WORD_BITS * len(WORDS)
+    expected = sum(width for _, width in WORDS)
     if len(bits) != expected:
         raise ReadoutError(f"{len(bits)} bits shifted out while sdo_valid is high, expected {expected}")
 
-    counts = [int("".join(map(str, bits[index : index + WORD_BITS])), 2) for index in range(0, expected, WORD_BITS)]
-    return Readout(bits, *counts)
+    words = []
+    first = 0
+    for _, width in WORDS:
+        words.append(int("".join(map(str, bits[first : first + width])), 2))
+        first += width
+    return Readout(bits, *words)
 
 
 def read_file(path, vdd, clk="v(clk)", sdo="v(sdo)", sdo_valid="v(sdo_valid)"):
@@ -86,8 +91,8 @@ def main(argv=None):
         print(f"zcd.readout: {arguments.file}: {error}", file=sys.stderr)
         return 1
 
-    print(f"loop_count = {readout.loop_count}")
-    print(f"ring_count = {readout.ring_count}")
+    for name, _ in WORDS:
+        print(f"{name} = {getattr(readout, name)}")
     return 0
 
 
