@@ -7,7 +7,7 @@ CONFIG := signoff/zcd.toml
 RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_ring_counter.sv
 VVP := build/rtl/zcd_test.vvp
 
-.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench logic-reset flow
+.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench logic-reset flow overdrive plots
 
 all: rtl layout
 
@@ -90,3 +90,18 @@ $(RESET_VVP): tb/zcd_test_reset_tb.sv $(RTL)
 # STOCK FLOW
 flow:
 	$(PYTHON) flow/run.py
+
+# DELAY AGAINST OVERDRIVE
+# Model and transistors at 5 to 100 mV and on the two current ramps, outside CI
+OVERDRIVE_CORNERS := tt ss_hot
+
+overdrive: layout
+	for corner in $(OVERDRIVE_CORNERS); do \
+		ZCD_OVERDRIVE_SWEEP=1 $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/overdrive/$$corner || exit 1; \
+	done
+	$(PYTHON) -m zcd.model --table tables/overdrive.csv $(foreach corner,$(OVERDRIVE_CORNERS),build/overdrive/$(corner)/spec/model/$(corner)/overdrive.csv)
+
+# DATASHEET PLOTS
+# From the last whole sign-off run and the recorded overdrive table
+plots:
+	$(PYTHON) -m zcd.plots build/signoff/zcd tables/overdrive.csv --out doc

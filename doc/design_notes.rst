@@ -336,3 +336,54 @@ crossings run on the schematic (Crossings of the comparator, Ends of the input r
   at ss_hot and 6.31 ns at ff_hot, so ff_hot now holds at 22.5% and ss_hot reads 31.0%. Slowing
   the fall to match would only weaken the design, so the ss_hot case is listed in
   ``signoff/pending`` with its figure.
+
+Count copied before its last increment
+--------------------------------------
+
+The logic bench of the ring-clocked counter was first run on a copy of the RTL that still took
+the count at a fixed cycle, 14 cycles after the window, as the first cut did. The exact-count
+checks failed at 300 and 500 ns periods, where the read-out was one short of the counter's own
+final count, and a loop that stopped inside its window read its partial count.
+
+- Cause: the window reaches the ring domain through two flops clocked by ring, so the enable
+  falls two or three ring periods after the window, up to 900 ns (45 clk cycles) at 300 ns. The
+  fixed copy came first.
+- Fix: the enable is synchronised back into the clk domain, and the count is copied once it has
+  been seen high and then low. A loop whose enable does not fall within 95 cycles reads zero,
+  and the clear rises only after the copy. The same bench with the fixed logic passes every
+  case, 100 to 500 ns included.
+
+Model
+-----
+
+The model bench (``python3 -m zcd.model``) measures the model's parameters at its corner and
+compares the model's 10 mV delay with a transient of its own. Two problems came up while we
+built it.
+
+Slow DC deck under sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first DC deck of the bench took 3 minutes at tt under ``signoff sim``, and 22 s when the
+same deck was run by hand.
+
+- Cause: sign-off starts ngspice with ``ngbehavior=hsa``, and with it the deck's DC points fell
+  back to gmin stepping. The same deck took 113 s with that one setting and 15 s without it.
+- Fix: the deck sweeps only the points that the model reads: 21 input levels, 9 out1 levels
+  around the trip, the two held levels, 5 out2 levels around mid-supply and 23 AC levels of
+  out2. One corner of the bench now takes 40 to 75 s.
+
+Slow ramps and the Miller charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first ramp response of the model, from which the decision risk comes, gave 53.8 ns on the
+0.5 A/us ramp at tt against 26.5 ns from the transistors (``make overdrive``).
+
+- Cause: it treated the ramp like a step. M6's Miller charge was added as a lump at the trip
+  and out2 started from its rail there. On a slow ramp out2 leaves its rail long before out1
+  reaches the trip and draws the Miller charge on the way. In the tt ramp deck, rerun with out1
+  and out2 saved, out2 had fallen from 1.80 to 1.67 V at the zero crossing, 11 ns before out1
+  passed the trip.
+- Fix: on a ramp the Miller charge stays in C_out1, as the cout1 sweep gives it, and on steps
+  and ramps alike out2 leaves its rail once out1 is within half the supply over A2 of the trip.
+  The ramps now agree with the transistors within 9% at tt and 6% at ss_hot
+  (``tables/overdrive.csv``), and the 10 mV step delays moved by about 0.1 ns.

@@ -75,3 +75,15 @@ def test_equal_figures_name_every_corner(cases):
     assert "| 0  | all 2 | schematic | met |" in judged_function
     judged_logic, _ = lines_of(text, "logic_bench")
     assert "| command bench |" in judged_logic
+
+
+def test_bench_names_its_view(cases):
+    rows, drawn = read_config(cases / "results_limits.toml")
+    text = tables(rows, read_values(cases / "results_values.csv", drawn))
+
+    judged_model, _ = lines_of(text, "model_delay")
+    assert "| model, parameters from schematic | met |" in judged_model
+    judged_flow, _ = lines_of(text, "flow_setup")
+    assert "| OpenROAD flow | met |" in judged_flow
+    judged_logic, _ = lines_of(text, "logic_bench")
+    assert "| command bench |" in judged_logic

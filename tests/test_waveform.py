@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zcd.waveform import WaveformError, crossings, find_file, read_waveform
+from zcd.waveform import WaveformError, crossings, find_file, read_appended, read_waveform
 
 CASES = Path(__file__).parent / "cases"
 
@@ -92,3 +92,33 @@ def test_crossings_interpolate():
 
     assert np.allclose(times, [0.25, 2.75])
     assert list(rising) == [True, False]
+
+
+# APPENDED FILES
+def test_appended_rows_by_column(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" frequency out2 cap\n 1e6 0.1 2e-15\n frequency out2 cap\n 1e6 0.2 3e-15\n")
+
+    levels, capacitance = read_appended(path, ("out2", "cap"))
+
+    assert list(levels) == [0.1, 0.2]
+    assert list(capacitance) == [2e-15, 3e-15]
+
+
+@pytest.mark.parametrize("text, message", [
+    (" 1e6 0.1 2e-15\n", "data before any header"),
+    (" frequency out2 cap\n 1e6 0.1\n", "2 values where the header names 3"),
+    (" frequency out1 cap\n 1e6 0.1 2e-15\n", "column 'out2' is missing"),
+    (" frequency out2 cap\n 1e6 0.1 two\n", "not a number"),
+])
+def test_appended_garbled(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+
+    with pytest.raises(WaveformError, match=message):
+        read_appended(path, ("out2", "cap"))
+
+
+def test_appended_missing(tmp_path):
+    with pytest.raises(WaveformError, match="cannot be read"):
+        read_appended(tmp_path / "sweep.txt", ("out2", "cap"))

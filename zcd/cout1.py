@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zcd.waveform import WaveformError, find_file, read_waveform
+from zcd.waveform import WaveformError, find_file, read_appended, read_waveform
 
 LEVELS = ("v(low)", "v(high)", "v(trip)")
 
@@ -15,32 +15,12 @@ class Cout1Error(Exception):
 
 def read_sweep(path):
     """Level and capacitance rows of an appended wrdata file, one header before each row."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise Cout1Error(f"{path}: cannot be read ({error.strerror or error})") from None
-    rows = []
-    header = None
-    for number, line in enumerate(text.splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
-        if tokens[0] == "frequency":
-            header = tokens
-            continue
-        if header is None:
-            raise Cout1Error(f"{path}, line {number}: data before any header")
-        if len(tokens) != len(header):
-            raise Cout1Error(f"{path}, line {number}: {len(tokens)} values where the header names {len(header)}")
-        try:
-            values = [float(token) for token in tokens]
-        except ValueError:
-            raise Cout1Error(f"{path}, line {number}: not a number") from None
-        rows.append((values[header.index("out1")], values[header.index("cap")]))
-    if len(rows) < 3:
-        raise Cout1Error(f"{path}: {len(rows)} levels, too few to integrate")
-    levels, capacitance = np.array(rows).T
+        levels, capacitance = read_appended(path, ("out1", "cap"))
+    except WaveformError as error:
+        raise Cout1Error(str(error)) from None
+    if len(levels) < 3:
+        raise Cout1Error(f"{path}: {len(levels)} levels, too few to integrate")
     if np.any(np.diff(levels) <= 0):
         raise Cout1Error(f"{path}: the levels do not increase")
     if not np.all(np.isfinite(capacitance)):

@@ -11,6 +11,10 @@ VIEWS = {"layout": "extracted", "schematic": "schematic", "configured": "command
 # are, though the drawn blocks in it are simulated as their extraction
 MIXED = "drawn blocks extracted"
 
+# Benches whose figure is not a simulation of the netlist, by the bench that prints it
+BENCH_VIEWS = {"model": "model, parameters from {view}", "logic_bench": "RTL in Icarus",
+               "logic_reset": "RTL in Icarus", "flow": "OpenROAD flow"}
+
 
 class ResultsError(Exception):
     pass
@@ -101,6 +105,9 @@ def tables(rows, values):
         row = rows.get(name, {})
         unit = figures[0][2]
         where, value, _, view = worst(row, figures)
+        bench = row.get("figure", "").split(".")[0]
+        if bench in BENCH_VIEWS:
+            view = BENCH_VIEWS[bench].format(view=view)
         corners = {corner_of(figure[0]) for figure in figures}
         if len(corners) > 1 and len({figure[1] for figure in figures}) == 1:
             where = f"all {len(corners)}"

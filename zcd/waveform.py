@@ -88,6 +88,36 @@ def read_waveform(path, columns=()):
     return waveform
 
 
+def read_appended(path, columns):
+    """Rows of an appended wrdata file, a header line before each row, one array a column."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WaveformError(f"{path}: cannot be read ({error.strerror or error})") from None
+    rows = []
+    header = None
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0] == "frequency":
+            header = tokens
+            continue
+        if header is None:
+            raise WaveformError(f"{path}, line {number}: data before any header")
+        if len(tokens) != len(header):
+            raise WaveformError(f"{path}, line {number}: {len(tokens)} values where the header names {len(header)}")
+        missing = [name for name in columns if name not in header]
+        if missing:
+            raise WaveformError(f"{path}, line {number}: column {missing[0]!r} is missing")
+        try:
+            rows.append([float(tokens[header.index(name)]) for name in columns])
+        except ValueError:
+            raise WaveformError(f"{path}, line {number}: not a number") from None
+    return np.array(rows, dtype=float).reshape(-1, len(columns)).T
+
+
 def find_file(path):
     path = Path(path)
     if path.exists():

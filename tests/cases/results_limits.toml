@@ -17,3 +17,16 @@ figure = "offset.offset_mv"
 min = -6
 max = 6
 unit = "mV"
+
+[[spec]]
+name = "model_delay"
+figure = "model.delay_error_pct"
+min = -15
+max = 15
+unit = "%"
+
+[[spec]]
+name = "flow_setup"
+figure = "flow.setup_slack_ns"
+min = 0
+unit = "ns"
