@@ -5,9 +5,9 @@ The plan was reviewed before design work by readers who had only the specificati
 plan, and who worked concrete cases through it by hand. A second reading of the plan added one
 case (S1). The built circuit was then reviewed (T1 to T5), and the plan revised after it was
 reviewed again (U1 to U4). Each table gives the cases that held, their fixes, and the test or
-run that covers each with what that run shows now. Figures are from the whole
-``signoff run signoff/zcd.toml`` of 2026-12-25 on commit 38aeeae, with stage 1, stage 2 and
-the bias bank simulated as their extracted layouts, unless another run is named.
+run that covers each with what that run shows now. Figures are from the whole ``make signoff``
+of 2026-12-25 on the design of commit 12d347e, with stage 1, stage 2 and the bias bank
+simulated as their extracted layouts, unless another run is named.
 
 Review of the plan
 ------------------
@@ -78,10 +78,11 @@ Review of the plan
      - A clk-domain register clears the counter asynchronously through ARM and ARM2, and every
        osc-domain flop has rst_n.
      - logic_bench dead-loop cases, the planted fault ``counter_clear_removed``, and the own
-       row dead_loop (whole circuit at tt, a bench current from out1 giving twice the tap as
-       offset)
-     - Logic bench 0 failed, dead loop held low and high both read zero, and the planted fault
-       is caught. The whole-circuit dead loop reads a loop count of 0 and a ring count of 47.
+       rows dead_loop and dead_loop_time (whole circuit at tt, a bench current from out1
+       giving twice the tap as offset)
+     - Logic bench 0 failed, a loop held low or high or stopped in its window reads zero, and
+       the planted fault is caught (25 failures). The whole-circuit dead loop reads a loop
+       count and a loop time of 0 and a ring time of 217 cycles.
    * - R8
      - A 16 um2 pair with an unsized mirror reaches 10 to 12 mV of offset at the hot corners.
      - high
@@ -93,9 +94,13 @@ Review of the plan
      - A two-pole model started at balance or linearly from the held state misses the 10 mV
        delay by -70 or +130%.
      - high
-     - Model started from the clipped levels measured at the corner.
-     - model row
-     - Not built yet, listed in ``signoff/pending``.
+     - Model started from the clamped levels measured at the corner, with a large-signal C_out1
+       for each edge, gds from the DC slope, the Miller charge of M6, and measured input lag,
+       stage-2 and inverter times. Rise and fall are computed apart.
+     - model_delay at tt, printed at every corner; own row model_delay_limit; the planted
+       fault ``m6_long``; ``make overdrive`` outside CI
+     - Model 4.0% over the transistors at tt, -6.7 to +4.2% over the corners. From 5 to
+       100 mV at tt and ss_hot the worse edge is within 15% (``tables/overdrive.csv``).
    * - R10
      - An undersized series gate and the input RC add 1.5 to 1.8 ns, and the 8 ns stretch
        needs the pair at IC about 1.
@@ -117,10 +122,12 @@ Review of the plan
      - The loop count alone cannot tell a slow comparator from a slow swap path: 12 ns edges
        with 22 ns swaps and 16 ns edges with 18 ns swaps read the same count.
      - high
-     - A second 2 us window times the swap path alone in ring mode, and both counts are
-       shifted out. The tester gets t_rise + t_fall = 2 us (1/N_loop - 1/N_ring).
+     - A ring phase times the swap path alone in ring mode. Since T1 both phases are timed over
+       100 periods in clk cycles, and the tester gets t_rise + t_fall =
+       (loop_time - ring_time) x 20 ns / 100.
      - own row ``count_delay_sum``, every corner, and ``tests/test_count.py``
-     - Loop less ring period 5.1 to 9.7% above the step bench's rise plus fall, against 15%.
+     - The tester's figure from sdo 5.8 to 8.0% above the step bench's rise plus fall, against
+       15%.
 
 The reviewers also worked through the CPU time of CI, the counter width, TG leakage in test
 mode and mode changes with reset during a test, and found them sound. DC gain at the hot
@@ -131,8 +138,7 @@ Review of the built circuit
 
 The first cut was reviewed with three short simulations of its own (delay_10mv at ss_hot with
 inner nets saved, a step from 10 mV held at ss_hot, and a DC sweep of one pin in test mode).
-T1, T2 and T5 are in the test logic, and the logic-side part of T4 goes with them. They wait
-for the logic's next step and are listed here without a fix yet.
+T1, T2 and T5 are in the test logic, and so is the logic-side part of T4. All five are closed.
 
 .. list-table::
    :header-rows: 1
@@ -149,17 +155,25 @@ for the logic's next step and are listed here without a fix yet.
        19%, and the own row count_delay_sum is held on timed periods, not on the counts read
        from sdo.
      - high
-     - Waiting for the logic's next step: a pair of counts that resolves the tester's delay
-       to 5%, and the own row computed from the decoded counts.
-     - own row count_delay_sum on timed periods, every corner
-     - 5.1 to 9.7% on timed periods. The resolution of the counts is not yet fixed.
+     - Both phases are timed over 100 periods in clk cycles (loop_time, ring_time), while the
+       specification's count stays a 2 us window on the loop. Each time is exact to one
+       cycle, so the tester's figure is exact to 0.4 ns whatever the period. The own rows are
+       computed from the words decoded from sdo.
+     - own rows count_delay_sum and tester_resolution, every corner; logic bench cases of
+       known periods
+     - Resolution 2.4 to 3.2% over the corners, against 5%. Tester's figure 5.8 to 8.0% above
+       the step bench's rise plus fall.
    * - T2
      - The counter is clocked by out through a mux in loop mode, and out's 2.55 ns edge at
        ss_hot is past the slow Liberty's 1.5 ns maximum transition.
      - medium
-     - Waiting for the logic's next step: the counter clocked by ring in both windows, no mux.
-     - logic bench, function and count benches
-     - Not changed. The function and count rows hold at every corner.
+     - The counter is clocked by ring in both windows, with no mux and no osc input. In loop
+       mode the latch toggles once a loop period with a sharp edge. ring drives a clock buffer
+       in the benches.
+     - own row ring_transition (10 to 90% at the analog side), every corner; logic bench;
+       function and count rows; the stock flow
+     - ring's slowest edge 0.16 to 0.24 ns. Function and count rows met at every corner, and
+       the flow closes with 3.72 ns setup and 0.21 ns hold slack.
    * - T3
      - Rise and fall at 10 mV 54% apart at ss_hot (10.72 against 6.96 ns), because out1 rests
        near 0.05 V after a held negative overdrive and climbs 0.68 V to the trip.
@@ -175,21 +189,22 @@ for the logic's next step and are listed here without a fix yet.
      - The loop starts each edge from the opposite tap, about 10 mV held, so the tester's delay
        reads 12.6% short of the 10 mV bench delay at ss_hot.
      - medium
-     - Stage-1 side: the out1 clamps bring the two starting levels together (T3). Logic
-       side, waiting for the
-       next step: the figure named the delay at the taps, an own row on the decoded counts
-       against delay_10mv's rise plus fall, and its ratio in the datasheet.
-     - count_delay_sum, every corner
-     - Loop less ring period 5.1 to 9.7% above the bench's rise plus fall, against 4.4 to 9.1%
-       before the clamps.
+     - The out1 clamps bring the two starting levels together (T3). The tester's figure is
+       named the delay at the taps, an own row holds it against the 10 mV bench's rise plus
+       fall, and the README and the datasheet give its ratio.
+     - own row tester_vs_delay10, every corner; datasheet
+     - Delay at the taps -5.7% (ss_hot) to +5.1% (ff_cold) against the 10 mV bench's rise plus
+       fall, a ratio of 0.94 to 1.05.
    * - T5
      - The count is copied 280 ns after the window falls, which is safe only below a 93 ns
        period, so a part near the tap can be read mid-increment.
      - medium
-     - Waiting for the logic's next step: the copy taken after the synchronised enable has
-       fallen, with a time-out (U2).
-     - logic bench with slow oscillators
-     - Not changed.
+     - The enable is synchronised back into the clk domain, and the count is copied once it
+       has been seen high and then low, with a 95-cycle time-out that reads zero (U2).
+     - logic bench cases at 100, 213, 300 and 500 ns periods, each read against the counter's
+       own final count
+     - Every case read exactly. The same bench on a copy of the RTL with the old fixed copy
+       point failed at 300 and 500 ns (design notes).
 
 Review of the revised plan
 --------------------------
@@ -221,10 +236,10 @@ Review of the revised plan
      - With the counter on ring and a 300 ns oscillator, the enable falls up to 47 clk cycles
        after the window, past a 16-cycle CLOSE.
      - medium
-     - Waiting for the logic's next step: CLOSE ends on the synchronised fall of the enable,
-       with a time-out of at least 48 cycles.
-     - logic bench with slow oscillators
-     - Not changed.
+     - The copy waits for the synchronised fall of the enable, up to 95 cycles, and the clear
+       rises only after the copy. A loop whose enable never falls reads zero.
+     - logic bench with slow oscillators, a loop stopped in its window, and dead loops
+     - 300 ns periods read exactly; the stopped loop and the dead loops read zero.
    * - U3
      - Drawn blocks drop their wire loads while out1, out2 and pbias run between cells that
        stay schematic.

@@ -5,8 +5,9 @@ converter. It senses the low-side switch node against power ground and raises `o
 inductor current reverses. It is a two-stage open-loop design: a PMOS pair on an NMOS mirror,
 an NMOS common-source stage and a minimum inverter into 50 fF of gate-driver logic, biased from
 a 10 uA reference. A test mode turns the comparator into a relaxation oscillator and a small
-SystemVerilog block counts it over a 2 us window, so production test reads the delay as a
-number on a pin instead of timing nanosecond edges.
+SystemVerilog block counts it over a 2 us window and times it in test-clock cycles, so
+production test reads the delay as numbers on a pin instead of timing nanosecond edges. The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -25,21 +26,22 @@ number on a pin instead of timing nanosecond edges.
  | test_ladder |<--+------+----------------------------------+
  | copy + R    | pbias
  +-------------+
- clk, rst_n, start --> +-----------------------------+ <-- out, ring
+ clk, rst_n, start --> +-----------------------------+ <-- ring
                        | zcd_test (SystemVerilog)    | --> test_mode, ring_mode
-                       | control, counter, shifter   | --> sdo, sdo_valid
+                       | control, counter, timer     | --> sdo, sdo_valid
                        +-----------------------------+
 ```
 
 ## Results
 
-The tables come from the whole `signoff run signoff/zcd.toml` of 2026-12-25 on commit 38aeeae,
-which ended SIGNOFF OPEN with only the rows not built yet open (model, reset test and flow). In
-that run stage 1 (with its out1 clamps), stage 2 and the bias bank are simulated as Magic's
-C-only extraction of their layouts, while the pin gates, the ladder, the swap path, the output
+The tables come from the whole `make signoff` of 2026-12-25 on the design of commit 12d347e,
+which ended SIGNOFF PASS on the comparator and on each of the three drawn blocks. In that run
+stage 1 (with its out1 clamps), stage 2 and the bias bank are simulated as Magic's C-only
+extraction of their layouts, while the pin gates, the ladder, the swap path, the output
 inverter and the kit's standard cells stay schematic. signoff therefore reports each row as
 met "on the schematic", and the View column says "drawn blocks extracted". The tables are
-printed by `python3 -m zcd.results build/signoff/zcd/spec/values.csv` and pasted here.
+printed by `python3 -m zcd.results build/signoff/zcd/spec/values.csv` and pasted here. The
+datasheet (doc/datasheet.md) gives the same run corner by corner.
 
 Each row at its worst corner (offset and clamp rows: abs mean + 3 sigma of 30 fixed-seed
 samples, the corner listed):
@@ -53,15 +55,25 @@ samples, the corner listed):
 | offset | within 10 mV | -7.18 mV | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
 | offset_stretch | within 6 mV | -7.18 mV | ff_hot, 3sigma of 30 samples | drawn blocks extracted | missed, stretch |
 | supply_current | at most 140 uA | 78.8 uA | tt | drawn blocks extracted | met |
-| test_count | within 15 % | -2.16 % | ff_cold | drawn blocks extracted | met |
+| test_count | within 15 % | -1.86 % | tt | drawn blocks extracted | met |
 | function_typical | at most 0  | 0  | tt | drawn blocks extracted | met |
 | function | at most 0  | 0  | all 5 | drawn blocks extracted | met |
-| logic_bench | at most 0  | 0  | tt | command bench | met |
-| count_delay_sum | within 15 % | 9.67 % | ss_cold | drawn blocks extracted | met |
+| model_delay | within 15 % | 3.99 % | tt | model, parameters from drawn blocks extracted | met |
+| logic_bench | at most 0  | 0  | tt | RTL in Icarus | met |
+| logic_reset | at most 0  | 0  | tt | RTL in Icarus | met |
+| flow_route | at most 0  | 0  | tt | OpenROAD flow | met |
+| flow_setup | at least 0 ns | 3.72 ns | tt | OpenROAD flow | met |
+| flow_hold | at least 0 ns | 0.207 ns | tt | OpenROAD flow | met |
+| count_delay_sum | within 15 % | 7.96 % | ss_cold | drawn blocks extracted | met |
+| tester_resolution | at most 5 % | 3.23 % | ff_cold | drawn blocks extracted | met |
+| tester_vs_delay10 | within 15 % | -5.67 % | ss_hot | drawn blocks extracted | met |
+| ring_transition | at most 1.5 ns | 0.24 ns | ss_hot | drawn blocks extracted | met |
 | edge_mismatch | at most 25 % | 19.1 % | ff_cold | drawn blocks extracted | met |
 | clamp_at_trip | at most 20 nA | 15.2 nA | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
 | clamp_nominal | at most 20 nA | 11.1 nA | ff_hot | drawn blocks extracted | met |
 | dead_loop | at most 0  | 0  | tt | drawn blocks extracted | met |
+| dead_loop_time | at most 0  | 0  | tt | drawn blocks extracted | met |
+| model_delay_limit | at most 15 ns | 9.81 ns | ss_hot | model, parameters from drawn blocks extracted | met |
 | cout1_rise | at most 50 fF | 40.5 fF | ss_hot | drawn blocks extracted | met |
 | cout1_fall | at most 50 fF | 70.1 fF | ss_hot | drawn blocks extracted | missed, stretch |
 
@@ -76,15 +88,25 @@ The same figures at the typical corner and their spread over the corners that ea
 | offset | 7.05 | -7.18 | 7.16 | mV | 5 |
 | offset_stretch | 7.05 | -7.18 | 7.16 | mV | 5 |
 | supply_current | 78.8 | 78.8 | 78.8 | uA | 1 |
-| test_count | -1.86 | -2.16 | 0.418 | % | 5 |
+| test_count | -1.86 | -1.86 | 0.416 | % | 5 |
 | function_typical | 0 | 0 | 0 |  | 1 |
 | function | 0 | 0 | 0 |  | 5 |
+| model_delay | 3.99 | 3.99 | 3.99 | % | 1 |
 | logic_bench | 0 | 0 | 0 |  | 1 |
-| count_delay_sum | 6.21 | 5.1 | 9.67 | % | 5 |
+| logic_reset | 0 | 0 | 0 |  | 1 |
+| flow_route | 0 | 0 | 0 |  | 1 |
+| flow_setup | 3.72 | 3.72 | 3.72 | ns | 1 |
+| flow_hold | 0.207 | 0.207 | 0.207 | ns | 1 |
+| count_delay_sum | 6.33 | 5.8 | 7.96 | % | 5 |
+| tester_resolution | 2.7 | 2.35 | 3.23 | % | 5 |
+| tester_vs_delay10 | -1.6 | -5.67 | 5.09 | % | 5 |
+| ring_transition | 0.186 | 0.16 | 0.24 | ns | 5 |
 | edge_mismatch | 13.8 | 9.21 | 19.1 | % | 5 |
 | clamp_at_trip | not run | 6.07 | 15.2 | nA | 2 |
 | clamp_nominal | 7.78 | 4.79 | 11.1 | nA | 5 |
 | dead_loop | 0 | 0 | 0 |  | 1 |
+| dead_loop_time | 0 | 0 | 0 |  | 1 |
+| model_delay_limit | 8.32 | 5.99 | 9.81 | ns | 5 |
 | cout1_rise | 37.4 | 34.8 | 40.5 | fF | 5 |
 | cout1_fall | 56.1 | 44 | 70.1 | fF | 5 |
 
@@ -95,10 +117,17 @@ Notes on the tables:
   are extracted, after three recorded attempts (doc/design_notes.rst). The offset stretch (6 mV)
   and the large-signal C_out1 on the falling edge (50 fF budget) are missed too. signoff prints
   stretch rows without gating, and `signoff/pending` lists all three with their best figures.
-- The own rows hold the loop less ring period against the step bench (count_delay_sum), rise
-  against fall (edge_mismatch), the low out1 clamp's current at the stage-2 trip (clamp_at_trip,
-  clamp_nominal), a dead loop reading zero (dead_loop) and the C_out1 budget (cout1_rise,
-  cout1_fall).
+- The own rows hold the tester's delay at the taps decoded from `sdo` against the step bench
+  (count_delay_sum) and against the 10 mV bench (tester_vs_delay10), its resolution
+  (tester_resolution), ring's edges as the counter's clock (ring_transition), rise against
+  fall (edge_mismatch), the low out1 clamp's current at the stage-2 trip (clamp_at_trip,
+  clamp_nominal), a dead loop reading zero (dead_loop, dead_loop_time), the model's own 10 mV
+  delay against 15 ns (model_delay_limit) and the C_out1 budget (cout1_rise, cout1_fall).
+- The model's 10 mV delay is within 4.0% of the transistors at tt (model_delay) and within
+  6.7% at every corner.
+- The flow rows come from the stock OpenROAD flow of the test logic: 437 cells on a 114 um
+  square die, worst setup slack 3.72 ns at the slow corner and worst hold slack 0.21 ns at the
+  fast corner, with a 5% derate.
 - Each drawn block also passes DRC in both of the kit's decks and LVS in its own
   configuration (`signoff/stage1.toml`, `stage2.toml`, `bias_bank.toml`), with one row on it
   alone:
@@ -109,41 +138,43 @@ Notes on the tables:
   | stage2 | stage-2 gain alone, at least 32 dB | 38.7 dB (ss_hot) | tt, ss_hot, ff_cold | 107 um2 |
   | bias_bank | PMOS unit current, 4.5 to 5.5 uA | 4.67 uA (ss_cold) | tt, ss_cold, ff_hot | 164 um2 |
 
-  The planted layout fault (the pair's cross-coupling swapped in stage 1's script) fails
-  stage 1's LVS, as it must.
-
+- The four planted faults are caught: the tap gates' polarity swapped (function_typical), the
+  counter's clear removed (logic_bench), M6 drawn at four times its width and length, which
+  raises the model's 10 mV delay to 46 to 65 ns over the corners (model_delay_limit), and the pair's
+  cross-coupling swapped in stage 1's layout script (stage 1's LVS).
 - The crossings of the corners (ss at 1.98 V, ff at 1.62 V and cold, both ends of the input
   range, passives against transistors) were run by hand outside CI and are recorded in
   doc/crossings.rst. One own row is missed there: rise against fall at -0.1 V common mode and
-  ss_hot (31.0%), listed in `signoff/pending`.
+  ss_hot (31.0%), listed in `signoff/pending`. They were run with the first test logic, and the
+  count and function benches of the present logic were not rerun there.
 
-Only a run that ends in SIGNOFF PASS is signed off. The three drawn blocks' own configurations
-end in SIGNOFF PASS, while the comparator's ends in SIGNOFF OPEN, so the comparator is not
-signed off yet.
+Only a run that ends in SIGNOFF PASS is signed off. The comparator's configuration and the three
+drawn blocks' own configurations each end in SIGNOFF PASS. The rows that stand unmet in
+`signoff/pending` are stretch rows, a budget of the plan and one crossing, each after three
+recorded attempts, and none of them gates sign-off.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every row at every corner. Only a run
 that ends in SIGNOFF PASS is signed off. It also needs ngspice 45 with XSPICE and d_cosim,
 Icarus Verilog, Magic, Netgen and KLayout (the layouts are built by Magic, signoff runs DRC,
-extraction and LVS with them), Python 3.11 with numpy, $PYTHON_EXE with the klayout module for
-the layout pictures, and the SKY130 kit under `PDK_ROOT`. `.ci/run` installs the Python and
-Debian packages and stops if one of the other tools is missing.
+extraction and LVS with them), OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` and Yosys
+for the stock flow of the test logic, Python 3.11 with numpy and matplotlib, $PYTHON_EXE with
+the klayout module for the layout pictures, and the SKY130 kit under `PDK_ROOT`. `.ci/run`
+installs the Python and Debian packages and stops if one of the other tools is missing.
 
 ## Commands
 
 The main job is the whole-circuit function bench at the typical corner, on the drawn blocks. It
 builds the test logic and the three layouts, then prints the four ramp decisions with their
-latencies, the two counts read from `sdo`, and the out and ring edges in their windows. It took
-2 minutes 43 seconds, layouts included, on this machine:
+latencies, and the three words read from `sdo` beside the out edges and ring periods that they
+must match. It took 4 minutes 59 seconds on this machine, with the layouts already built:
 
     make function
 
 The tests are the pytest suite and a whole `signoff run` on each configuration in `signoff/`
 (the comparator and the three drawn blocks, with the planted faults), followed by the open
-items. The whole test took about 15 minutes on 8 cores (14 minutes 20 seconds for the four
-sign-off runs), and `.ci/run` on a clean clone of commit 06a6ef5 with an empty HOME took 14 minutes
-19 seconds and printed the same tables as above:
+items. The four sign-off runs took 21 minutes 11 seconds on 8 cores:
 
     make test
 
@@ -152,7 +183,11 @@ The pytest suite alone, which needs no simulator:
     make pytest
 
 Other targets: `make layout` builds the GDS of the drawn blocks under build/layout/,
-`make layout-png` redraws their pictures in doc/, `make tables` sweeps the gm/ID tables, and
+`make layout-png` redraws their pictures in doc/, `make logic-bench` and `make logic-reset`
+run the logic's testbench and reset test in Icarus, `make flow` runs the stock OpenROAD flow
+of the test logic, `make overdrive` writes `tables/overdrive.csv` from the model bench at tt
+and ss_hot (about 3 minutes), `make plots` redraws the datasheet's plots from the last
+`make signoff` and that table, `make tables` sweeps the gm/ID tables, and
 `python3 -m zcd.sizing` writes the sizing report.
 
 ## Pins
@@ -167,7 +202,7 @@ Other targets: `make layout` builds the GDS of the drawn blocks under build/layo
 | clk | digital in | 50 MHz test clock |
 | rst_n | digital in | asynchronous reset of the test logic, active low |
 | start | digital in | a rising level starts one test sequence |
-| sdo, sdo_valid | digital out | loop count then ring count, 10 bits each, MSB first |
+| sdo, sdo_valid | digital out | loop count (10 bits), loop time and ring time (11 bits each), MSB first |
 
 `test_mode`, `ring_mode` and `ring` run between the analog top (`spice/zcd.sp`) and the test
 logic (`rtl/zcd_test.sv`).
@@ -175,15 +210,32 @@ logic (`rtl/zcd_test.sv`).
 ## Test mode
 
 In test mode the pin gates open and the ladder puts a 10 mV tap and ground on the core inputs,
-swapped by a latched copy of `out` that is delayed about 20 ns by two MIM ramps. The loop
-period is the sum of the comparator's rising and falling delays and the two swap delays. A
-second window times the swap path alone (`ring_mode`), closed through the latch and bypassing
-the comparator, so the tester gets the comparator's rise plus fall delay as
+swapped by a latch that each out edge sets or resets after about 20 ns of MIM ramp. The loop
+period is the sum of the comparator's rising and falling delays and the two swap delays. The
+latch output `ring` toggles once a loop period with a sharp edge, and it clocks the counter in
+both windows, so out's slow edge reaches no clock pin. A part whose offset exceeds the tap
+stops oscillating and reads zero.
 
-    t_rise + t_fall = 2 us (1/N_loop - 1/N_ring)
+The sequence is one loop phase and one ring phase. In the loop phase the specification's count
+(`loop_count`) takes the ring edges of a 2 us window (100 clk cycles), while the same loop is
+timed over 100 periods in clk cycles (`loop_time`). In the ring phase (`ring_mode`) the latch
+is closed on itself through the tap-gate control, bypassing the comparator, and 100 of its
+periods are timed the same way (`ring_time`). We chose timing 100 periods in clk cycles over
+longer count windows, because its resolution is two clk cycles over 100 periods (0.4 ns)
+whatever the period, which is 5% of a delay sum of 8 ns, while a count over a window loses
+resolution as the periods grow. A time over 2046 cycles, or a loop that never starts within
+127 cycles, reads zero.
 
-to within the period change that one count in each window makes (about 2.6 ns at the typical
-corner). A part whose offset exceeds the tap reads a loop count of zero.
+The tester takes the comparator's rise plus fall at the taps as
+
+    t_rise + t_fall = (loop_time - ring_time) x 20 ns / 100
+
+We call this the delay at the taps. The loop starts each edge from the opposite tap, about
+10 mV held, rather than from 100 mV as the 10 mV bench does, and the figure's ratio to the
+10 mV bench's rise plus fall is printed at every corner (tap_delay_ratio, in the datasheet).
+Own rows hold the figure to 15% of the step bench's rise plus fall between the taps
+(count_delay_sum), its resolution to 5% (tester_resolution) and the figure to 15% of the
+10 mV bench's rise plus fall (tester_vs_delay10), all from the words decoded from `sdo`.
 
 ## Repository
 
@@ -191,12 +243,13 @@ corner). A part whose offset exceeds the tap reads a loop count of zero.
 |---|---|
 | spice/ | one subcircuit a file, sizes explained beside the devices |
 | layout/ | one Magic script a drawn block (stage1, stage2, bias_bank) on the kit's device generators, and the picture script |
-| rtl/ | zcd_test and its two modules |
+| rtl/ | zcd_test, its sequencer and timer, and its ring counter |
 | benches/ | ngspice decks of the benches |
-| tb/ | Icarus testbench of the logic |
-| zcd/ | delay, C_out1 and results read-outs, read-out decoding, function and count evaluation, gm/ID tables and sizing |
+| tb/ | Icarus testbench and reset test of the logic |
+| flow/ | the stock OpenROAD flow of the logic: configuration, constraints and the script that runs it |
+| zcd/ | delay, C_out1 and results read-outs, read-out decoding, function and count evaluation, the comparator model, datasheet plots, gm/ID tables and sizing |
 | crossings/ | configuration and decks of the crossings run by hand outside CI |
-| tables/ | gm/ID tables and the sizing report, generated by `make tables` and `python3 -m zcd.sizing` |
+| tables/ | gm/ID tables, the sizing report and the delay against overdrive table, generated by `make tables`, `python3 -m zcd.sizing` and `make overdrive` |
 | signoff/ | configuration, locked limits and pending list |
 | tests/ | pytest suite, own cases and planted faults |
-| doc/ | design review, design notes, crossings and pictures of the drawn blocks |
+| doc/ | datasheet and its plots, design review, design notes, crossings and pictures of the layouts |
