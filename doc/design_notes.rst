@@ -334,8 +334,34 @@ crossings run on the schematic (Crossings of the comparator, Ends of the input r
   rising edge does not.
 - Partly fixed: the raised low clamp (third delay attempt above) shortened the rise to 7.59 ns
   at ss_hot and 6.31 ns at ff_hot, so ff_hot now holds at 22.5% and ss_hot reads 31.0%. Slowing
-  the fall to match would only weaken the design, so the ss_hot case is listed in
-  ``signoff/pending`` with its figure.
+  the fall to match would only weaken the design, so only a faster rise was tried.
+
+Two more attempts were run on copies of the project with ``signoff sim crossings/crossings.toml
+BENCH --corner CORNER`` on the schematic. An unchanged copy read 7.59 and 5.79 ns (31.0%) at
+ss_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Attempt
+     - ss_hot, -0.1 V (ns)
+     - Other figures and cost
+   * - MCR five clamp units instead of four
+     - 7.70, 5.79 (33.1%)
+     - worse: the larger diode lowers clamp_gate and the low clamp's level
+   * - A ninth tail unit, 45 uA
+     - 7.08, 5.75 (23.2%)
+     - ff_hot at -0.1 V 14.6%, ss_hot at 0 V 6.71 and 6.55 ns, gain at ff_hot 68.7 dB, M5
+       margin at ss_cold and +0.1 V 178 mV (from 183), clamp at the trip at ff_hot 11.9 nA
+       (unchanged), and one 5 uA unit more supply (the supply bench was not run)
+
+The ninth unit meets the row on the schematic. It was also drawn, east of MRU and MPU with
+stage 1 1.85 um wider (905 um2), and stage 1's own configuration passed DRC and LVS. It is not
+carried through in this step. It runs the pair and the mirror 12% above the current they were
+sized for, which the sizing report and its test hold to the netlist, puts M4 12% above M6's
+current density (about 0.07 mV of systematic offset by hand), and moves every figure of the
+sign-off and the datasheet. The case stays listed in ``signoff/pending`` as reachable.
 
 Count copied before its last increment
 --------------------------------------

@@ -150,8 +150,11 @@ Notes on the tables:
 
 Only a run that ends in SIGNOFF PASS is signed off. The comparator's configuration and the three
 drawn blocks' own configurations each end in SIGNOFF PASS. The rows that stand unmet in
-`signoff/pending` are stretch rows, a budget of the plan and one crossing, each after three
-recorded attempts, and none of them gates sign-off.
+`signoff/pending` are the two stretch rows and a budget of the plan, each after three recorded
+attempts, and one crossing of the corners (rise against fall at -0.1 V common mode and ss_hot).
+The crossing is not out of reach: the third of its attempts, a ninth tail unit, meets it on the
+schematic but is not yet carried through sizing and sign-off (doc/design_notes.rst). None of
+them gates sign-off.
 
 ## Tools
 
@@ -174,7 +177,9 @@ must match. It took 4 minutes 59 seconds on this machine, with the layouts alrea
 
 The tests are the pytest suite and a whole `signoff run` on each configuration in `signoff/`
 (the comparator and the three drawn blocks, with the planted faults), followed by the open
-items. The four sign-off runs took 21 minutes 11 seconds on 8 cores:
+items. The four sign-off runs took 21 minutes 11 seconds on 8 cores, and `.ci/run` on a clean
+clone of commit 5d0d61d with an empty HOME took 20 minutes 32 seconds, passed 277 pytest cases,
+ended SIGNOFF PASS on all four configurations and printed the same tables as above:
 
     make test
 

@@ -167,10 +167,12 @@ Offset samples at each corner (30 fixed-seed samples, sigma 2.32 to 2.39 mV, mea
 Notes:
 
 - The stretch rows (8 ns at 10 mV, 6 mV of offset) are missed after three recorded attempts
-  each, as are the plan's 50 fF budget for C_out1 on the falling edge and one crossing of the
-  corners (rise against fall at -0.1 V common mode and ss_hot, 31.0%). The design notes hold
-  the attempts, and `signoff/pending` lists each with its best figure. Stretch rows gate
+  each, as is the plan's 50 fF budget for C_out1 on the falling edge. Stretch rows gate
   nothing.
+- One crossing of the corners misses its own row: rise against fall at -0.1 V common mode and
+  ss_hot reads 31.0% against 25% (schematic). A ninth tail unit meets it in a recorded attempt
+  (23.2%) but is not part of this design yet. The design notes hold the attempts, and
+  `signoff/pending` lists each figure.
 - The stock flow's figures come from its own reports: worst setup slack 3.72 ns at the slow
   corner (5.40 ns fast) and worst hold slack 0.21 ns at the fast corner (0.68 ns slow), with a
   5% derate, and no routing violation.
