@@ -67,25 +67,17 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# LOGIC BENCH
-TB_VVP := build/tb/zcd_test_tb.vvp
+# LOGIC BENCH AND RESET TEST
+# Each testbench is compiled with the RTL, its top module named as its file
+logic-bench: build/tb/zcd_test_tb.vvp
+	vvp -n $<
 
-logic-bench: $(TB_VVP)
-	vvp -n $(TB_VVP)
+logic-reset: build/tb/zcd_test_reset_tb.vvp
+	vvp -n $<
 
-$(TB_VVP): tb/zcd_test_tb.sv $(RTL)
+build/tb/%.vvp: tb/%.sv $(RTL)
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ -s zcd_test_tb tb/zcd_test_tb.sv $(RTL)
-
-# RESET TEST
-RESET_VVP := build/tb/zcd_test_reset_tb.vvp
-
-logic-reset: $(RESET_VVP)
-	vvp -n $(RESET_VVP)
-
-$(RESET_VVP): tb/zcd_test_reset_tb.sv $(RTL)
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ -s zcd_test_reset_tb tb/zcd_test_reset_tb.sv $(RTL)
+	$(IVERILOG) -g2012 -o $@ -s $* $< $(RTL)
 
 # STOCK FLOW
 flow:
