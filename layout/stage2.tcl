@@ -34,11 +34,11 @@ proc put {cell name x y} {
 }
 
 # UNIT GEOMETRY
-# Offsets from the gate centre as the generator draws W = 3 and W = 6 at L = 1
+# Offsets from the gate centre as the generator draws W = 4 and W = 6 at L = 1
 set strip 0.645                 ;# source and drain metal, 0.23 um wide
-set n_diff {-1.655 1.345}
-set n_gate {1.505 1.735}        ;# gate contact metal, on top
-set n_ring 2.13                 ;# ring centre line above and below, as guard 1 would draw it
+set n_diff {-2.155 1.845}
+set n_gate {2.005 2.235}        ;# gate contact metal, on top
+set n_ring 2.63                 ;# ring centre line above and below, as guard 1 would draw it
 set p_diff {-2.82 3.18}
 set p_gate {-3.255 -3.025}      ;# gate contact metal, at the bottom
 set p_ring 3.655
@@ -61,7 +61,7 @@ proc py {k} {expr {$::yp + [lindex $::p_diff $k]}}
 
 # DEVICES
 # Every unit is a device of its own in one orientation, gate contact towards the other row.
-set ncell [unit sky130_fd_pr__nfet_01v8 {w 3 l 1 nf 1 guard 0 topc 1 botc 0}]
+set ncell [unit sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0}]
 set pcell [unit sky130_fd_pr__pfet_01v8 {w 6 l 1 nf 1 guard 0 topc 0 botc 1}]
 put $ncell mn_dummy_west [at 0] $yn
 put $ncell m6 [at 1] $yn
@@ -107,7 +107,7 @@ foreach k {0 3} {
 # Shortest path from the M6 gate to the west edge, on metal2 over the dummy and the ring.
 # The via sits on the west end of the gate contact, away from the M6 drain.
 set out1_x [expr {[at 1] - 0.32}]
-set out1_y [expr {$yn + 1.66}]
+set out1_y [expr {$yn + 2.16}]
 via $out1_x $out1_y
 rect metal2 0 [expr {$out1_y - 0.1}] $out1_x [expr {$out1_y + 0.1}]
 

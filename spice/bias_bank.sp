@@ -14,6 +14,4 @@ XMN1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd
 XMP0A pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMP0B pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
-* WIRE LOADS
-* Bias lines run to both stages, the ladder and the swap path
 .ends bias_bank

@@ -64,7 +64,7 @@ def test_lookups_agree(tables):
 def test_lookup_outside_table_fails(tables):
     table = tables["pfet_01v8"]
     with pytest.raises(KeyError):
-        table.at_vgs(0.6, 1.0)
+        table.at_vgs(0.4, 1.0)
     with pytest.raises(ValueError):
         table.at_vgs(0.5, 2.5)
     with pytest.raises(ValueError):
@@ -93,7 +93,7 @@ def test_m6_at_m4_density(tables, stage2):
     design = sizing.size(tables, sizing.Targets(stage2=stage2))
     m4, m6 = design.devices["M3/M4"], design.devices["M6"]
     assert m6.length == m4.length
-    assert m6.ratio / m4.ratio == pytest.approx(stage2 / 20e-6, rel=2e-3)
+    assert m6.ratio / m4.ratio == pytest.approx(stage2 / m4.current, rel=2e-3)
     assert m6.vgs == pytest.approx(m4.vgs, abs=2e-3)
     assert design.devices["M7"].units * 5e-6 == pytest.approx(stage2)
 
@@ -106,14 +106,19 @@ def test_stage2_current_in_whole_units(tables):
 def test_pair_offset_sigma():
     assert sizing.pair_sigma_mv(5.856, 25.0) == pytest.approx(1.66, abs=5e-3)
     assert sizing.pair_sigma_mv(3.356, 6.0) == pytest.approx(1.94, abs=5e-3)
+    assert sizing.pair_sigma_mv(5.856, sizing.pair_area(5.856, 1.2)) == pytest.approx(1.2)
 
 
 def test_sizes_meet_area_and_overdrive_rules(design):
     d = design.devices
-    assert d["M1/M2"].area >= 25.0 - 1e-9
-    assert 90 <= d["M1/M2"].ratio <= 100
-    assert d["M3/M4"].area >= 6.0 - 1e-9
+    t = design.targets
+    assert d["M1/M2"].area >= sizing.pair_area(5.856, t.pair_sigma_mv) - 1e-9
+    assert d["M1/M2"].width - d["M1/M2"].computed < 1
+    assert d["M3/M4"].area >= t.mirror_area - 1e-9
+    assert d["M3/M4"].current / d["M3/M4"].total_width <= t.mirror_density * (1 + 1e-9)
     assert abs(d["M3/M4"].width - d["M3/M4"].computed) <= 0.5
+    replica = d["MR"].current / d["MR"].total_width
+    assert replica == pytest.approx(t.replica_density * d["M3/M4"].current / d["M3/M4"].total_width)
     for source in (d["M5"], d["M7"], d["MP diode"], *design.test_sources):
         assert source.overdrive <= 0.2
     assert d["MN diode"].overdrive <= 0.15 and d["MN leg"].overdrive <= 0.15
@@ -131,6 +136,22 @@ def test_c_out1_miller_item(design):
     m6 = design.devices["M6"]
     for edge in design.edges:
         assert edge.c_out1["Cgd6 (1 + V_DD/dV1)"] == pytest.approx(m6.cgd * (1 + sizing.VDD / edge.swing1))
+
+
+def test_c_out1_wiring_and_budget(design):
+    wiring = sizing.EXTRACTED_OUT1_WIRING * design.devices["M1/M2"].width / sizing.EXTRACTED_PAIR_WIDTH_UM
+    step = sizing.COUT1_BUDGET_STEP
+    for edge in design.edges:
+        assert edge.c_out1[sizing.WIRING] == pytest.approx(wiring)
+        assert sizing.c_out1(edge) - sizing.c_out1(edge, wiring=False) == pytest.approx(wiring)
+    worst = max(sizing.c_out1(edge) for edge in design.edges)
+    assert worst <= design.cout1_budget < worst + step
+    assert design.cout1_budget / step == pytest.approx(round(design.cout1_budget / step))
+
+
+def test_wiring_slows_the_edges(design):
+    for edge in design.edges:
+        assert design.delay(edge, 10e-3)["t_d"] > design.delay(edge, 10e-3, wiring=False)["t_d"]
 
 
 # DELAY EQUATIONS

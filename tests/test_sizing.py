@@ -10,13 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ("stage1.sp", "stage2.sp", "bias_bank.sp")
 
 DEVICE_LINE = re.compile(
-    r"^X(?P<instance>\S+)(?:\s+\S+){4}\s+sky130_fd_pr__(?P<model>[np]fet_01v8)"
+    r"^X(?P<instance>\S+)(?:\s+\S+){4}\s+sky130_fd_pr__(?P<model>[np]fet_01v8(?:_lvt)?)"
     r"\s+W=(?P<width>[\d.]+)\s+L=(?P<length>[\d.]+)\s+nf=(?P<fingers>\d+)",
     re.MULTILINE,
 )
-INSTANCE = re.compile(r"^(?P<base>M\d+|M[NP]\d|MRU|MPU|MRH|MNS|MR)[A-Z]?$")
+INSTANCE = re.compile(r"^(?P<base>M\d+|M[NP]\d|MRU|MPU|MRH|MNS|MR|MCR|MCP|MPR|MC)[A-Z]?$")
 SIZE_ROW = re.compile(
-    r"^(?P<name>.+?)\s+(?P<model>[np]fet_01v8)\s+(?P<length>[\d.]+)\s+(?P<computed>[\d.]+)"
+    r"^(?P<name>.+?)\s+(?P<model>[np]fet_01v8(?:_lvt)?)\s+(?P<length>[\d.]+)\s+(?P<computed>[\d.]+)"
     r"\s+(?P<width>[\d.]+)\s+(?P<fingers>\d+)\s+(?P<units>\d+)\s"
 )
 
@@ -37,13 +37,21 @@ ROWS = {
     "MRH": "MRH",
     "MRU": "MRU",
     "MPU": "MPU",
+    "MC": "MC",
+    "MCR": "MCR",
+    "MCP": "MCP",
+    "MPR": "MPR",
 }
 
 
 def netlist_devices():
     devices = defaultdict(list)
     for name in NETLISTS:
-        for match in DEVICE_LINE.finditer((ROOT / "spice" / name).read_text()):
+        text = (ROOT / "spice" / name).read_text()
+        instances = [line for line in text.splitlines() if line.upper().startswith("X")]
+        matches = list(DEVICE_LINE.finditer(text))
+        assert len(matches) == len(instances), f"{name}: an instance the test cannot read"
+        for match in matches:
             base = INSTANCE.match(match["instance"])
             assert base, f"{name}: unexpected instance X{match['instance']}"
             devices[base["base"]].append(match)

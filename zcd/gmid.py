@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 DEVICES = ("nfet_01v8", "pfet_01v8")
-LENGTHS_UM = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0)
+LENGTHS_UM = (0.15, 0.25, 0.35, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0)
 WIDTH_UM = 5.0
 VDS = 0.9
 VGS_STEP = 0.03
