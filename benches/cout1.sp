@@ -24,7 +24,9 @@ XL8 out vss vss vdd vdd load8 sky130_fd_sc_hd__inv_8
 
 * FORCED COPY
 * Inputs balanced at 0 V and out1 held by a source stepped across the swing. The imaginary part
-* of the source's admittance at 1 MHz is the capacitance at each level, M6's Miller gain with it.
+* of the source's admittance at 100 MHz is the capacitance at each level, M6's Miller gain with
+* it. At 1 MHz a clamp that conducts near a held level adds its replica loop's lag, which reads
+* as a large negative capacitance over the first 0.1 to 0.2 V of each edge.
 VFORCE forced 0 dc 0.7 ac 1
 XFORCE vdd 0 zero zero pbias forced stage_copy
 
@@ -53,7 +55,7 @@ setplot const
 let level = 0.1
 while level < 1.4
   alter VFORCE dc = $&level
-  ac lin 1 1meg 1meg
+  ac lin 1 100meg 100meg
   let out1 = const.level
   let cap = -imag(i(VFORCE))/(2*pi*frequency)
   wrdata capacitance.txt out1 cap

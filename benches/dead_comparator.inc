@@ -1,7 +1,7 @@
 * Comparator of spice/comparator.sp with a bench current drawn from out1
-* The current stands for an input offset of twice the high tap (gm1 of about 315 uS at tt
+* The current stands for an input offset of twice the high tap (gm1 of about 650 uS at tt
 * times 20 mV), so the loop must stay dead and read zero.
-.param ioffset=6.3u
+.param ioffset=13u
 .subckt comparator vdd vss inp inn pbias out
 X1 vdd vss inp inn pbias out1 stage1
 X2 vdd vss out1 pbias out2 stage2

@@ -29,14 +29,14 @@ EDZERO d_zero dref_zero s_zero 0 1
 VSDZERO dref_zero 0 -0.5
 EBZERO b_zero bref_zero s_zero 0 1
 VSBZERO bref_zero 0 0
-XMZERO d_zero 0 s_zero b_zero sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+XMZERO d_zero 0 s_zero b_zero sky130_fd_pr__pfet_01v8 W=80 L=0.6 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
 IREAL vdd s_real 20u
 EDREAL d_real dref_real s_real 0 1
 VSDREAL dref_real 0 -0.5
 EBREAL b_real bref_real s_real 0 1
 VSBREAL bref_real 0 0.7
-XMREAL d_real 0 s_real b_real sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+XMREAL d_real 0 s_real b_real sky130_fd_pr__pfet_01v8 W=80 L=0.6 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
 .control
 * OPERATING POINT OF M1 IN THE CIRCUIT

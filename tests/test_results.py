@@ -85,5 +85,6 @@ def test_bench_names_its_view(cases):
     assert "| model, parameters from schematic | met |" in judged_model
     judged_flow, _ = lines_of(text, "flow_setup")
     assert "| OpenROAD flow | met |" in judged_flow
+    assert "| slow and fast Liberty |" in judged_flow
     judged_logic, _ = lines_of(text, "logic_bench")
     assert "| command bench |" in judged_logic

@@ -15,6 +15,10 @@ MIXED = "drawn blocks extracted"
 BENCH_VIEWS = {"model": "model, parameters from {view}", "logic_bench": "RTL in Icarus",
                "logic_reset": "RTL in Icarus", "flow": "OpenROAD flow"}
 
+# Benches that no process corner bears on, although signoff files their figures under tt
+BENCH_CORNERS = {"logic_bench": "none (RTL)", "logic_reset": "none (RTL)",
+                 "flow": "slow and fast Liberty"}
+
 
 class ResultsError(Exception):
     pass
@@ -111,6 +115,7 @@ def tables(rows, values):
         corners = {corner_of(figure[0]) for figure in figures}
         if len(corners) > 1 and len({figure[1] for figure in figures}) == 1:
             where = f"all {len(corners)}"
+        where = BENCH_CORNERS.get(bench, where)
         low, high = row.get("min"), row.get("max")
         met = (low is None or value >= low) and (high is None or value <= high)
         status = "met" if met else ("missed, stretch" if row.get("stretch") else "missed")
