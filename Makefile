@@ -91,7 +91,7 @@ overdrive: layout
 	for corner in $(OVERDRIVE_CORNERS); do \
 		ZCD_OVERDRIVE_SWEEP=1 $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 --out build/overdrive/$$corner || exit 1; \
 	done
-	$(PYTHON) -m zcd.model --table tables/overdrive.csv $(foreach corner,$(OVERDRIVE_CORNERS),build/overdrive/$(corner)/spec/model/$(corner)/overdrive.csv)
+	$(PYTHON) -m zcd.model_bench --table tables/overdrive.csv $(foreach corner,$(OVERDRIVE_CORNERS),build/overdrive/$(corner)/spec/model/$(corner)/overdrive.csv)
 
 # DATASHEET PLOTS
 # From the last whole sign-off run and the recorded overdrive table

@@ -53,6 +53,8 @@ let out1_high = op1.high_level
 let swing = out1_high - out1_low
 let below_mid = supply/2 - 0.02
 let above_mid = supply/2 + 0.02
+let current_start = out1_low - 0.01
+let current_stop = out1_high + 0.01
 
 * INPUT SWEEP
 dc VD -2m 2m 200u
@@ -77,6 +79,11 @@ dc VOUT1 $&out1_low $&out1_high $&swing
 wrdata model_held.txt i(vout2)
 dc VOUT2 $&below_mid $&above_mid 10m
 wrdata model_out2.txt i(vout2)
+
+* CURRENT ALONG THE EDGES
+* What stage 1 sources into out1 with its inputs balanced, the clamps' current included
+dc VOUT1 $&current_start $&current_stop 10m
+wrdata model_edge_current.txt i(vout1)
 
 * CAPACITANCE OF OUT2
 * Out1 stays at the trip, where it sits while out2 swings. The current into out1 gives the Miller

@@ -5,10 +5,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zcd import model, sizing
-from zcd.model import (ModelError, compose, dc_parameters, inverter_parameters, main, model_figures, normal_below,
-                       offset_sigmas, out2_parameters, pole_ramp_time, ramp_delay, inverter_sources, read_parameters,
-                       step_delay, step_parameters, write_parameters)
+from zcd import model
+from zcd.model import (EDGE_POINTS, ModelError, edge_names, main, model_figures, normal_below, offset_sigmas, pole_ramp_time,
+                       ramp_delay, read_parameters, stage1_time, step_delay, two_pole_time, write_parameters)
+from zcd.model_bench import (MILLER_MARGIN, compose, dc_parameters, edge_parameters, inverter_parameters, inverter_sources,
+                             out2_parameters, step_parameters, table_row)
+from zcd.model_bench import main as bench_main
 from zcd.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -20,15 +22,67 @@ def parameters():
     return read_parameters(CASES / "model_params.txt")
 
 
+def flat_edges(parameters, capacitance_ff):
+    """Parameters whose edges have a constant C_out1 and the current of gds1 alone, so that
+    out1 is a single pole from its held level."""
+    p = dict(parameters)
+    for edge in model.EDGES:
+        swing = model.edge_terms(p, edge)["swing1"]
+        capacitance_names, current_names = edge_names(edge)
+        for index in range(EDGE_POINTS + 1):
+            p[capacitance_names[index]] = capacitance_ff
+            p[current_names[index]] = p["gds1_us"] * swing * (1 - index / EDGE_POINTS)
+    return p
+
+
+def integrate_step(p, edge, overdrive, step=1e-12):
+    """Both stages integrated forward from the held levels: out1 from its held level with
+    C dv/dt = i, out2 held at its rail until stage 2 pulls it off, then behind the stage-2
+    pole, its slope held to the slew rate. Returns the times at which out1 reaches the trip
+    and out2 mid-supply."""
+    terms = model.edge_terms(p, edge)
+    capacitance_names, current_names = edge_names(edge)
+    capacitance = 1e-15 * p[capacitance_names[0]]
+    gds1, half = 1e-6 * p["gds1_us"], p["vdd_v"] / 2
+    drive = min(1e-6 * p["gm1_us"] * (overdrive - terms["offset"]), 1e-6 * p[f"i1_{edge}_ua"])
+    distance, moved, time, trip_time = terms["swing1"], 0.0, 0.0, None
+    while moved < half:
+        slope = min((half - p["a2"] * distance - moved) / terms["tau2"], terms["sr2"])
+        distance -= (drive + gds1 * distance) / capacitance * step
+        moved = max(moved + slope * step, 0.0)
+        time += step
+        if trip_time is None and distance <= 0:
+            trip_time = time
+    return trip_time, time
+
+
 # TWO-POLE STEP RESPONSE
-@pytest.mark.parametrize("overdrive, delay", [(10e-3, 72.9e-9), (100e-3, 23e-9), (1.0, 7.3e-9)])
-def test_allen_example_31_4(overdrive, delay):
-    # Example 31-4 of P. E. Allen, "Lecture 31 - Open-Loop Comparators": A = 7696, p1 = 6.75e6 and
-    # p2 = 1.71e6 rad/s, half of a 4.7 V swing. Early in the step the output moves as
-    # A Vin p1 p2 t^2 / 2, which is the second stage driven by the first's ramp.
-    acceleration = 7696 * overdrive * 6.75e6 * 1.71e6
-    time, _ = pole_ramp_time(acceleration, math.inf, 4.7 / 2)
-    assert time == pytest.approx(delay, rel=0.01)
+def allen_response(time, m):
+    return 1 - m / (m - 1) * math.exp(-time) + 1 / (m - 1) * math.exp(-m * time)
+
+
+def test_allen_example_31_3_largest_slope():
+    # Example 31-3 of P. E. Allen, "Lecture 31 - Open-Loop Comparators": m = 0.253, the largest
+    # slope 0.159 comes at a normalised time of 1.84
+    time, slope = two_pole_time(1.0, 1.0, 1 / 0.253, allen_response(1.84, 0.253))
+    assert time == pytest.approx(1.84, rel=1e-6)
+    assert slope == pytest.approx(0.159, rel=0.005)
+
+
+@pytest.mark.parametrize("overdrive, closeness", [(10e-3, 0.15), (1.0, 0.02)])
+def test_allen_example_31_4_against_the_power_series(overdrive, closeness):
+    # Example 31-4: t_pn ~ 1/sqrt(m k), good for large k. At 10 mV (k = 16.4) the exact
+    # response comes 12% later than the series, at 1 V (k = 1637) within 2%.
+    m, k = 0.253, overdrive / 0.611e-3
+    time, _ = two_pole_time(1.0, 1.0, 1 / m, 1 / (2 * k))
+    series = 1 / math.sqrt(m * k)
+    assert series < time < series * (1 + closeness)
+
+
+def test_allen_example_31_4_series_by_ramp():
+    # The series is the second stage driven by the first's ramp, A Vin p1 p2 t^2 / 2
+    time, _ = pole_ramp_time(7696 * 10e-3 * 6.75e6 * 1.71e6, math.inf, 4.7 / 2)
+    assert time == pytest.approx(72.9e-9, rel=0.01)
 
 
 def test_allen_example_31_5_slewing_output():
@@ -38,19 +92,52 @@ def test_allen_example_31_5_slewing_output():
     assert slope == pytest.approx((2580e-6 - 234e-6) / 5e-12)
 
 
+def integrate_two_poles(amplitude, tau1, tau2, swing, slew=math.inf):
+    step = min(tau1, tau2) / 4000
+    moved, time, slope = 0.0, 0.0, 0.0
+    while moved < swing:
+        slope = min((amplitude * -math.expm1(-time / tau1) - moved) / tau2, slew)
+        moved += slope * step
+        time += step
+    return time, slope
+
+
+@pytest.mark.parametrize("tau1, tau2", [(6e-9, 20e-9), (20e-9, 6e-9), (8e-9, 8e-9)])
+@pytest.mark.parametrize("slew", [math.inf, 0.25e9])
+def test_two_poles_against_integration(tau1, tau2, slew):
+    time, slope = two_pole_time(50.0, tau1, tau2, 0.9, slew)
+    expected_time, expected_slope = integrate_two_poles(50.0, tau1, tau2, 0.9, slew)
+    assert time == pytest.approx(expected_time, rel=0.005)
+    assert slope == pytest.approx(expected_slope, rel=0.005)
+    if slew < math.inf:
+        assert slope == pytest.approx(slew)
+
+
+def test_slewing_ends_and_linear_part_finishes():
+    # The slew rate binds early and lets go before the crossing
+    tau1, tau2, slew = 6e-9, 20e-9, 0.06e9
+    time, slope = two_pole_time(3.0, tau1, tau2, 2.0, slew)
+    assert (time, slope) == pytest.approx(integrate_two_poles(3.0, tau1, tau2, 2.0, slew), rel=0.005)
+    assert slope < 0.9 * slew
+
+
+def test_fast_first_pole_leaves_one_pole():
+    time, _ = two_pole_time(10.0, 1e-15, 20e-9, 0.9)
+    assert time == pytest.approx(20e-9 * math.log(10.0 / (10.0 - 0.9)), rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude, message", [(0.5, "never moves"), (-1.0, "never moves")])
+def test_two_poles_short_of_the_swing(amplitude, message):
+    with pytest.raises(ModelError, match=message):
+        two_pole_time(amplitude, 6e-9, 20e-9, 0.9)
+
+
 def test_single_pole_ramp_exact():
     gain_slope, tau, when = 0.1e9, 5e-9, 7e-9
     swing = gain_slope * (when - tau * (1 - math.exp(-when / tau)))
     time, slope = pole_ramp_time(gain_slope / tau, tau, swing)
     assert time == pytest.approx(when, rel=1e-9)
     assert slope == pytest.approx(gain_slope * (1 - math.exp(-when / tau)), rel=1e-9)
-
-
-@pytest.mark.parametrize("current", [1.0, 5e-6])
-def test_no_pole_matches_sizing(current):
-    c_out2, gm6, slope1 = 20e-15, 113e-6, 0.08e9
-    time, _ = pole_ramp_time(gm6 * slope1 / c_out2, math.inf, 0.9, slew=current / c_out2)
-    assert time == pytest.approx(sizing.stage2_time(c_out2, gm6, slope1, current, 0.9), rel=1e-9)
 
 
 def test_slow_ramp_follows_one_tau_behind():
@@ -64,25 +151,81 @@ def test_no_drive_fails():
         pole_ramp_time(0.0, 1e-9, 0.5)
 
 
-# STEP DELAY
-def test_first_stage_by_hand(parameters):
-    p = parameters
+# FIRST STAGE ALONG THE EDGE
+def test_single_pole_first_stage(parameters):
+    # Constant C and the current of gds1 alone: out1 is one pole from its held level
+    p = flat_edges(parameters, 40.0)
     swing = p["trip_v"] - p["out1_low_v"]
-    c_out1 = 1e-15 * (p["c_out1_rise_ff"] - p["miller_rise_fc"] / swing)
-    tau = c_out1 / (1e-6 * p["gds1_us"])
-    final = p["a1"] * (10e-3 - 1e-3 * p["systematic_mv"])
-    terms = step_delay(p, "rise", 10e-3)
+    drive = 1e-6 * p["gm1_us"] * 10e-3
+    tau = 40e-15 / (1e-6 * p["gds1_us"])
+    reach = drive / (1e-6 * p["gds1_us"])
+    assert stage1_time(p, "rise", drive, swing) == pytest.approx(tau * math.log(1 + swing / reach), rel=1e-9)
 
-    assert terms["stage1"] == pytest.approx(tau * math.log(1 + swing / final), rel=1e-9)
-    assert terms["miller"] == pytest.approx(1e-15 * p["miller_rise_fc"] / (c_out1 * final / tau), rel=1e-9)
+
+@pytest.mark.parametrize("first, last", [(20.0, 80.0), (80.0, 20.0)])
+def test_capacitance_along_the_edge(parameters, first, last):
+    # C runs straight from first to last fF along the edge and the current is a constant
+    # 10 uA, so the time is the mean C times the swing over the current in either order.
+    # With the current falling toward the trip, the end that carries more C weighs more.
+    p = dict(parameters)
+    swing = p["out1_high_v"] - p["trip_v"]
+    capacitance_names, current_names = edge_names("fall")
+    for index in range(EDGE_POINTS + 1):
+        p[capacitance_names[index]] = first + (last - first) * index / EDGE_POINTS
+        p[current_names[index]] = 0.0
+    assert stage1_time(p, "fall", 10e-6, swing) == pytest.approx(1e-15 * (first + last) / 2 * swing / 10e-6, rel=1e-9)
+
+    for index in range(EDGE_POINTS + 1):
+        p[current_names[index]] = 10.0 * (1 - index / EDGE_POINTS)
+    level = np.linspace(0, swing, 20001)
+    integrand = 1e-15 * (first + (last - first) * level / swing) / (10e-6 * (1 - level / swing) + 1e-6)
+    expected = float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(level)))
+    assert stage1_time(p, "fall", 1e-6, swing) == pytest.approx(expected, rel=1e-6)
+
+
+def test_stalled_edge_fails(parameters):
+    p = dict(parameters)
+    p[edge_names("rise")[1][5]] = -100.0
+    with pytest.raises(ModelError, match="the rise edge stalls near"):
+        step_delay(p, "rise", 10e-3)
+
+
+# STEP DELAY
+@pytest.mark.parametrize("capacitance_ff", [30.0, 200.0])   # tau1 below and above tau2
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_step_against_integration(parameters, capacitance_ff, edge):
+    p = flat_edges(parameters, capacitance_ff)
+    terms = step_delay(p, edge, 10e-3)
+    trip_time, middle_time = integrate_step(p, edge, 10e-3)
+    assert terms["stage1"] == pytest.approx(trip_time, rel=0.01)
+    assert terms["stage1"] + terms["stage2"] == pytest.approx(middle_time, rel=0.01)
+
+
+@pytest.mark.parametrize("edge, name", [("rise", "i6_peak_ua"), ("fall", "i7_ua")])
+def test_slewing_stages_against_integration(parameters, edge, name):
+    # Stage 1 clipped at I1 and stage 2 at its slew rate
+    p = flat_edges(parameters, 60.0) | {f"i1_{edge}_ua": 10.0, name: 3.0}
+    terms = step_delay(p, edge, 100e-3)
+    trip_time, middle_time = integrate_step(p, edge, 100e-3)
+    assert terms["slope2"] == pytest.approx(3e-6 / (1e-15 * p[f"c_out2_{edge}_ff"]), rel=1e-6)
+    assert terms["stage1"] == pytest.approx(trip_time, rel=0.01)
+    assert terms["stage1"] + terms["stage2"] == pytest.approx(middle_time, rel=0.01)
+
+
+def test_terms_add_up(parameters):
+    terms = step_delay(parameters, "rise", 10e-3)
     assert terms["total"] == pytest.approx(sum(terms[name] for name in ("lag", "stage1", "miller", "stage2", "inverter")))
+    assert terms["miller"] == pytest.approx(1e-15 * parameters["miller_rise_fc"] / (1e-6 * parameters["gm1_us"] * (10e-3 + 1e-3 * parameters["systematic_mv"])), rel=1e-9)
 
 
-@pytest.mark.parametrize("rise_ff, fall_ff", [(30.0, 60.0), (60.0, 30.0)])
+@pytest.mark.parametrize("rise_ff, fall_ff", [(30.0, 90.0), (90.0, 30.0)])
 def test_edges_apart_in_both_orders(parameters, rise_ff, fall_ff):
-    p = parameters | {"c_out1_rise_ff": rise_ff, "c_out1_fall_ff": fall_ff, "out1_low_v": 0.74 - 0.33,
-                      "out1_high_v": 0.74 + 0.33, "trip_v": 0.74, "systematic_mv": 0.0,
-                      "miller_rise_fc": 1.0, "miller_fall_fc": 1.0}
+    p = flat_edges(parameters, 60.0) | {"out1_low_v": 0.74 - 0.33, "out1_high_v": 0.74 + 0.33, "trip_v": 0.74,
+                                        "systematic_mv": 0.0, "miller_rise_fc": 1.0, "miller_fall_fc": 1.0}
+    p = flat_edges(p, 60.0)
+    for edge, capacitance in (("rise", rise_ff), ("fall", fall_ff)):
+        for name in edge_names(edge)[0]:
+            p[name] = capacitance
     figures = model_figures(p)
 
     slower, faster = ("model_fall_ns", "model_rise_ns") if fall_ff > rise_ff else ("model_rise_ns", "model_fall_ns")
@@ -90,30 +233,11 @@ def test_edges_apart_in_both_orders(parameters, rise_ff, fall_ff):
     assert figures["model_delay_ns"] == figures[slower]
 
 
-@pytest.mark.parametrize("slewed", ["rise", "fall"])
-def test_slew_limited_and_linear_in_both_orders(parameters, slewed):
-    linear = "fall" if slewed == "rise" else "rise"
-    p = parameters | {f"i1_{slewed}_ua": 0.5}
-    swing = {"rise": p["trip_v"] - p["out1_low_v"], "fall": p["out1_high_v"] - p["trip_v"]}
-    capacitance = {edge: 1e-15 * (p[f"c_out1_{edge}_ff"] - p[f"miller_{edge}_fc"] / swing[edge]) for edge in model.EDGES}
-
-    slow = step_delay(p, slewed, 10e-3)
-    assert slow["stage1"] == pytest.approx(swing[slewed] * capacitance[slewed] / 0.5e-6, rel=1e-9)
-    assert slow["slope1"] == pytest.approx(0.5e-6 / capacitance[slewed], rel=1e-9)
-
-    tau = capacitance[linear] / (1e-6 * p["gds1_us"])
-    sign = 1 if linear == "rise" else -1
-    final = p["a1"] * (10e-3 - sign * 1e-3 * p["systematic_mv"])
-    assert step_delay(p, linear, 10e-3)["stage1"] == pytest.approx(tau * math.log(1 + swing[linear] / final), rel=1e-9)
-
-
-def test_second_stage_without_its_pole(parameters):
-    # With A2 so large that tau2 is out of reach, stage 2 is the sizing equation of the two-pole
-    # step response, less the short time out2 leaves its rail before out1 reaches the trip
-    p = parameters | {"a2": 1e9}
-    terms = step_delay(p, "rise", 10e-3)
-    expected = sizing.stage2_time(1e-15 * p["c_out2_rise_ff"], 1e-6 * p["gm6_us"], terms["slope1"], 1e-6 * p["i6_peak_ua"], VDD / 2)
-    assert terms["stage2"] == pytest.approx(expected, rel=1e-4)
+def test_first_stage_slews_beyond_its_current(parameters):
+    # Past I1 / gm1 the overdrive no longer speeds stage 1
+    p = parameters | {"i1_rise_ua": 5.0}
+    assert step_delay(p, "rise", 50e-3)["stage1"] == pytest.approx(step_delay(p, "rise", 100e-3)["stage1"], rel=1e-9)
+    assert step_delay(parameters, "rise", 50e-3)["stage1"] > step_delay(parameters, "rise", 100e-3)["stage1"]
 
 
 def test_slow_ramp_follows_one_pole_with_its_miller_charge(parameters):
@@ -141,14 +265,19 @@ def test_held_levels_must_bracket_the_trip(parameters):
         step_delay(parameters | {"trip_v": 0.3}, "rise", 10e-3)
 
 
+def test_overdrive_below_the_systematic_offset(parameters):
+    with pytest.raises(ModelError, match="does not overcome"):
+        step_delay(parameters | {"systematic_mv": 20.0}, "rise", 10e-3)
+
+
 # OFFSET, NOISE AND RISK
 def test_offset_from_kit_constants(parameters):
-    # pfet pair 25 um2: 5.856 sqrt(2/25). nfet mirror 6 um2 in 3 um fingers, with the kit's
-    # geometry factor of 1.1248 at W = 3, L = 1, times gm3/gm1.
+    # pfet pair 48 um2: 5.856 sqrt(2/48). nfet mirror 18 um2 in 4.5 um fingers, with the kit's
+    # geometry factor of 1.0889 at W = 4.5, L = 1, times gm3/gm1.
     sigmas = offset_sigmas(parameters | {"gm3_gm1": 0.5})
-    assert sigmas["offset_sigma_pair_mv"] == pytest.approx(1.6563, rel=1e-4)
-    assert sigmas["offset_sigma_mirror_mv"] == pytest.approx(2.1794 * 0.5, rel=1e-4)
-    assert sigmas["offset_sigma_mv"] == pytest.approx(math.hypot(1.6563, 1.0897, sigmas["offset_sigma_m6_mv"]), rel=1e-4)
+    assert sigmas["offset_sigma_pair_mv"] == pytest.approx(1.19535, rel=1e-4)
+    assert sigmas["offset_sigma_mirror_mv"] == pytest.approx(1.21806 * 0.5, rel=1e-4)
+    assert sigmas["offset_sigma_mv"] == pytest.approx(math.hypot(1.19535, 0.60903, sigmas["offset_sigma_m6_mv"]), rel=1e-4)
 
 
 def test_noise_referred_by_a1(parameters):
@@ -186,7 +315,7 @@ def test_parameters_round_trip(tmp_path, parameters):
 @pytest.mark.parametrize("name, message", [
     ("nothing.txt", "parameter file not found"),
     ("model_garbled.txt", "line 8: gds1_us is not a number"),
-    ("model_short.txt", "missing inverter_fall_12_ns"),
+    ("model_short.txt", "missing i_out1_fall_20_ua"),
 ])
 def test_bad_parameter_file(name, message):
     with pytest.raises(ModelError, match=message):
@@ -215,7 +344,7 @@ def test_command_line(capsys):
 
 def test_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert main([]) == 1
+    assert bench_main([]) == 1
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
 
 
@@ -289,7 +418,7 @@ def inverter_waveform(path, write_waveform, lag=0.15e-9, switches=True):
     expected = {}
     for edge, half, middle in marks:
         delay = (1.0 if edge == "rise" else 0.4) * 1e-9 + 0.3 * half
-        expected[model._inverter_name(edge, half)] = 1e9 * delay
+        expected[model.inverter_name(edge, half)] = 1e9 * delay
         step = np.clip((time - middle - delay) / 200e-12 + 0.5, 0, 1)
         out = out + VDD * step if edge == "rise" else out - VDD * step
     pins = source_levels(source, "VSP", time) - source_levels(source, "VSN", time)
@@ -355,6 +484,56 @@ def test_step_stages_out_of_order(tmp_path, write_waveform):
         step_parameters(tmp_path, VDD, 0.74)
 
 
+def write_sweep(path, columns, rows):
+    lines = []
+    for row in rows:
+        lines.append(" frequency " + " ".join(f"{name} {name}" for name in columns))
+        lines.append(" 1e6 " + " ".join(f"{value:.6e} 0" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def edge_sweeps(folder, write_waveform, trip=0.74):
+    # C_out1 of 40 fF plus 100 fF per V above the trip, with a Miller peak at the trip, and a
+    # current of 5 uS toward the trip plus 2 uA more below it
+    levels = np.round(np.arange(0.40, 1.13, 0.01), 3)
+    capacitance = 40e-15 + 100e-15 * (levels - trip) + np.where(np.abs(levels - trip) < 0.015, 500e-15, 0.0)
+    write_sweep(folder / "capacitance.txt", ("out1", "cap"), zip(levels, capacitance))
+    current = 5e-6 * (trip - levels) + np.where(levels < trip, 2e-6, 0.0)
+    write_waveform(folder / "model_edge_current.txt", levels, {"i(vout1)": current})
+
+
+def test_edge_parameters(tmp_path, write_waveform):
+    edge_sweeps(tmp_path, write_waveform)
+    levels = {"out1_low_v": 0.44, "out1_high_v": 1.1, "trip_v": 0.74}
+    p = edge_parameters(tmp_path, levels)
+
+    rise_c, rise_i = (np.array([p[name] for name in names]) for names in edge_names("rise"))
+    fall_c, fall_i = (np.array([p[name] for name in names]) for names in edge_names("fall"))
+    rise_levels = 0.44 + 0.3 * np.arange(EDGE_POINTS + 1) / EDGE_POINTS
+    fall_levels = 1.1 - 0.36 * np.arange(EDGE_POINTS + 1) / EDGE_POINTS
+    assert rise_c[0] == pytest.approx(40 - 30, abs=1e-6)
+    assert fall_c[0] == pytest.approx(40 + 36, abs=1e-6)
+    # Held at its value MILLER_MARGIN short of the trip, clear of the peak
+    assert rise_c[-1] == pytest.approx(40 - 100 * MILLER_MARGIN, abs=1e-6)
+    assert fall_c[-1] == pytest.approx(40 + 100 * MILLER_MARGIN, abs=1e-6)
+    # Both currents toward the trip, the rising edge's 2 uA larger
+    assert rise_i[:-1] == pytest.approx(5 * (0.74 - rise_levels[:-1]) + 2, abs=1e-6)
+    assert fall_i == pytest.approx(5 * (fall_levels - 0.74), abs=1e-6)
+
+
+def test_edge_parameters_short_sweep(tmp_path, write_waveform):
+    edge_sweeps(tmp_path, write_waveform)
+    with pytest.raises(ModelError, match="C_out1 of the fall edge: 1.2 lies outside the sweep"):
+        edge_parameters(tmp_path, {"out1_low_v": 0.44, "out1_high_v": 1.2, "trip_v": 0.74})
+
+
+def test_edge_parameters_missing_current(tmp_path, write_waveform):
+    edge_sweeps(tmp_path, write_waveform)
+    (tmp_path / "model_edge_current.txt").unlink()
+    with pytest.raises(WaveformError, match="file not found"):
+        edge_parameters(tmp_path, {"out1_low_v": 0.44, "out1_high_v": 1.1, "trip_v": 0.74})
+
+
 # DECKS
 def test_compose_leaves_out_the_netlist_cells(tmp_path, root):
     text = compose("* top\n", root / "benches/cout1.sp", tmp_path, {"bias_bank", "stage1", "stage2", "output_inv"}, "* tail\n")
@@ -364,11 +543,28 @@ def test_compose_leaves_out_the_netlist_cells(tmp_path, root):
     assert text.lower().count("\n.end\n") == 1
 
 
+def test_compose_without_the_deck_control(tmp_path, root):
+    text = compose("* top\n", root / "benches/cout1.sp", tmp_path, {"stage1"}, ".control\nop\n.endc\n", control=False)
+    assert text.count(".control") == 1
+    assert "VFORCE forced 0" in text
+    assert text.endswith(".control\nop\n.endc\n.end\n")
+
+
 # OVERDRIVE TABLE
+@pytest.mark.parametrize("model_ns, transistor_ns, errors", [
+    ({"rise": 6.0, "fall": 9.0}, {"rise": 8.0, "fall": 7.5}, ("-25.0", "20.0", "12.5")),
+    ({"rise": 9.0, "fall": 6.0}, {"rise": 7.5, "fall": 8.0}, ("20.0", "-25.0", "12.5")),
+])
+def test_each_edge_error(model_ns, transistor_ns, errors):
+    row = table_row("step 10 mV", model_ns, transistor_ns)
+    assert (row["rise_error_pct"], row["fall_error_pct"], row["error_pct"]) == errors
+    assert (row["model_rise_ns"], row["transistor_fall_ns"]) == (f"{model_ns['rise']:.3f}", f"{transistor_ns['fall']:.3f}")
+
+
 def test_table_of_corners(tmp_path):
     (tmp_path / "tt.csv").write_text("corner,input\ntt,step 10 mV\n")
     (tmp_path / "ss_hot.csv").write_text("corner,input\nss_hot,step 10 mV\n")
-    assert main(["--table", str(tmp_path / "table.csv"), str(tmp_path / "tt.csv"), str(tmp_path / "ss_hot.csv")]) == 0
+    assert bench_main(["--table", str(tmp_path / "table.csv"), str(tmp_path / "tt.csv"), str(tmp_path / "ss_hot.csv")]) == 0
     lines = (tmp_path / "table.csv").read_text().splitlines()
     assert lines[0].startswith("# Generated by make overdrive")
     assert lines[1:] == ["corner,input", "tt,step 10 mV", "ss_hot,step 10 mV"]
@@ -379,5 +575,5 @@ def test_table_of_corners_fails(tmp_path, capsys, second, message):
     (tmp_path / "tt.csv").write_text("corner,input\ntt,step 10 mV\n")
     if second is not None:
         (tmp_path / "ss_hot.csv").write_text(second)
-    assert main(["--table", str(tmp_path / "table.csv"), str(tmp_path / "tt.csv"), str(tmp_path / "ss_hot.csv")]) == 1
+    assert bench_main(["--table", str(tmp_path / "table.csv"), str(tmp_path / "tt.csv"), str(tmp_path / "ss_hot.csv")]) == 1
     assert message in capsys.readouterr().err

@@ -3,12 +3,12 @@ import pytest
 from zcd.plots import CORNERS, PlotError, count_figures, main, overdrive_table
 
 TABLE = """# written for this test
-corner,input,model_rise_ns,model_fall_ns,transistor_rise_ns,transistor_fall_ns,error_pct
-tt,step 10 mV,6.5,8.3,7.0,8.0,4.2
-tt,step 100 mV,2.2,3.2,3.2,3.6,-9.8
-tt,ramp 5 A/us,13.9,15.0,14.8,14.8,1.0
-ss_hot,step 10 mV,8.7,9.8,9.4,8.6,4.2
-ss_hot,step 100 mV,3.0,3.7,4.2,4.0,-13.0
+corner,input,model_rise_ns,model_fall_ns,transistor_rise_ns,transistor_fall_ns,rise_error_pct,fall_error_pct,error_pct
+tt,step 10 mV,6.5,8.3,7.0,8.0,-7.1,3.8,3.8
+tt,step 100 mV,2.2,3.2,3.2,3.6,-31.3,-11.1,-11.1
+tt,ramp 5 A/us,13.9,15.0,14.8,14.8,-6.1,1.4,1.4
+ss_hot,step 10 mV,8.7,9.8,9.4,8.6,-7.4,14.0,4.3
+ss_hot,step 100 mV,3.0,3.7,4.2,4.0,-28.6,-7.5,-11.9
 """
 
 

@@ -1,21 +1,15 @@
 import argparse
-import csv
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from zcd.cout1 import Cout1Error, average
-from zcd.cout1 import measure as measure_cout1
-from zcd.deck import ROOT, DeckError, expand, run, signoff_files
-from zcd.delay import DelayError, find_steps, measure_edges, worst_delays
-from zcd.sizing import AVT_MV_UM, stage1_time
-from zcd.waveform import WaveformError, crossings, read_appended, read_waveform, supply_from_environment
+from zcd.deck import ROOT
+from zcd.sizing import AVT_MV_UM
 
-# Equations of the two-stage comparator's step response and slew limits follow P. E. Allen,
+# The step response, its slew limits and the delay of a slewing stage follow P. E. Allen,
 # "Lecture 31 - Open-Loop Comparators" (sections "Linear Step Response of the Two-Stage
 # Comparator", "Propagation Delay Time (Non-Slew)" and "Propagation Delay Time of a Slewing,
 # Two-Stage, Open-Loop Comparator"), each stage started from the level that the clamps hold.
@@ -28,12 +22,19 @@ CURRENT_RAMPS = {"0p5": 0.5e6, "5": 5e6}    # A/s, named by A/us
 # taken back from the output. 100 mA is where that starts to cost light-load efficiency.
 LATE_CURRENT = 0.1
 INVERTER_HALF_TIMES = (0.1e-9, 0.5e-9, 1.5e-9, 4e-9, 12e-9)   # out2 ramps of the inverter deck, rail to mid
-INVERTER_SETTLE = 6e-9
-SWEEP_OVERDRIVE_VARIABLE = "ZCD_OVERDRIVE_SWEEP"   # set by make overdrive, outside CI
-RAMP_START = 10e-3      # below zero, where A1 times the input already holds out1 at its clamp
-RAMP_HELD = 0.1
-RAMP_HOLD = 60e-9
-RAMP_WINDOW = {"0p5": 200e-9, "5": 80e-9}
+EDGE_POINTS = 20        # steps of out1 from its held level to the trip
+EDGES = ("rise", "fall")
+
+
+def inverter_name(edge, half_time):
+    return f"inverter_{edge}_{f'{half_time * 1e9:g}'.replace('.', 'p')}_ns"
+
+
+def edge_names(edge):
+    """Capacitance and current of out1 at each step from the held level to the trip."""
+    return ([f"c_out1_{edge}_{index:02d}_ff" for index in range(EDGE_POINTS + 1)],
+            [f"i_out1_{edge}_{index:02d}_ua" for index in range(EDGE_POINTS + 1)])
+
 
 PARAMETERS = (
     "vdd_v", "out1_low_v", "out1_high_v", "trip_v", "systematic_mv",
@@ -44,14 +45,8 @@ PARAMETERS = (
     "lag_rise_ns", "lag_fall_ns",
     "noise_out1_uv",
 )
-EDGES = ("rise", "fall")
-
-
-def _inverter_name(edge, half_time):
-    return f"inverter_{edge}_{f'{half_time * 1e9:g}'.replace('.', 'p')}_ns"
-
-
-PARAMETERS += tuple(_inverter_name(edge, half) for edge in EDGES for half in INVERTER_HALF_TIMES)
+PARAMETERS += tuple(inverter_name(edge, half) for edge in EDGES for half in INVERTER_HALF_TIMES)
+PARAMETERS += tuple(name for edge in EDGES for names in edge_names(edge) for name in names)
 
 
 class ModelError(Exception):
@@ -97,7 +92,89 @@ def read_parameters(path):
     return parameters
 
 
-# STAGE EQUATIONS
+# TWO-POLE STEP RESPONSE
+
+def _exprel(x):
+    return math.expm1(x) / x if x else 1.0
+
+
+def _pole_kernel(time, tau1, tau2):
+    """(exp(-t/tau1) - exp(-t/tau2)) / (tau1 - tau2), also for equal poles."""
+    delta = time * (tau1 - tau2) / (tau1 * tau2)
+    if abs(delta) < 30:
+        return math.exp(-time / tau2) * time / (tau1 * tau2) * _exprel(delta)
+    return (math.exp(-time / tau1) - math.exp(-time / tau2)) / (tau1 - tau2)
+
+
+def _first_crossing(function, low, high):
+    """Where an increasing function crosses zero, high growing until it brackets the root."""
+    for _ in range(200):
+        if function(high) >= 0:
+            break
+        low, high = high, 2 * high
+    else:
+        raise ModelError("the response never gets there")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def two_pole_time(amplitude, tau1, tau2, swing, slew=math.inf):
+    """Time for the second of two cascaded poles to move by swing after a step, and its slope
+    there. The first stage heads for its final value with tau1, and the second, starting at
+    rest, follows with tau2 toward amplitude, its slope held to slew:
+
+        v(t) = amplitude [1 - (tau1 exp(-t/tau1) - tau2 exp(-t/tau2)) / (tau1 - tau2)]
+
+    While it slews, the second stage moves at slew until the linear response's demand falls
+    back below it, and continues linearly from where it is."""
+    if not 0 < swing < amplitude:
+        raise ModelError(f"the second stage heads for {amplitude:.3g} V and never moves {swing:.3g} V")
+    if tau1 <= 0 or tau2 <= 0 or slew <= 0:
+        raise ModelError("a stage has no pole or slew rate, so its delay is unbounded")
+
+    def linear(start, moved):
+        # Response from start, where the second stage has moved by moved and the first
+        # stage's remaining exponential is amplitude exp(-start/tau1)
+        remaining, drive = amplitude - moved, amplitude * math.exp(-start / tau1)
+
+        def position(time):
+            return amplitude - drive * tau1 * _pole_kernel(time, tau1, tau2) - remaining * math.exp(-time / tau2)
+
+        def slope(time):
+            return (amplitude - position(time) - drive * math.exp(-time / tau1)) / tau2
+        return position, slope
+
+    position, slope = linear(0.0, 0.0)
+    ratio = math.log(tau1 / tau2)
+    peak = tau1 / _exprel(ratio)
+    if slope(peak) <= slew:
+        time = _first_crossing(lambda t: position(t) - swing, 0.0, peak)
+        return time, slope(time)
+
+    # SLEWING
+    start = _first_crossing(lambda t: slope(t) - slew, 0.0, peak)
+    if position(start) >= swing:
+        time = _first_crossing(lambda t: position(t) - swing, 0.0, start)
+        return time, slope(time)
+    moved = position(start)
+
+    def demand(time):
+        return amplitude * -math.expm1(-time / tau1) - moved - slew * (time - start) - slew * tau2
+
+    fastest = max(tau1 * math.log(amplitude / (tau1 * slew)), start)
+    end = _first_crossing(lambda t: -demand(t), fastest, fastest + tau1)
+    if moved + slew * (end - start) >= swing:
+        return start + (swing - moved) / slew, slew
+
+    position, slope = linear(end, moved + slew * (end - start))
+    time = _first_crossing(lambda t: position(t) - swing, 0.0, tau1 + tau2)
+    return end + time, slope(time)
+
 
 def pole_ramp_time(acceleration, tau, swing, slew=math.inf):
     """Time for a node behind one pole (tau) to move by swing while the stage before it ramps,
@@ -105,8 +182,7 @@ def pole_ramp_time(acceleration, tau, swing, slew=math.inf):
     to slew. Returns the time and the slope there.
 
     For a stage whose input ramps at s, acceleration is gain s / tau, so the node moves as
-    gain s (t - tau (1 - exp(-t/tau))). With tau infinite that is acceleration t^2 / 2, the
-    second stage of the two-pole step response while the first ramps through the trip."""
+    gain s (t - tau (1 - exp(-t/tau))). With tau infinite that is acceleration t^2 / 2."""
     if swing <= 0:
         return 0.0, 0.0
     if acceleration <= 0 or tau <= 0 or slew <= 0:
@@ -129,15 +205,66 @@ def pole_ramp_time(acceleration, tau, swing, slew=math.inf):
         high = knee
     else:
         high = math.sqrt(2 * swing / acceleration) if math.isinf(tau) else tau + swing / final
-    low = 0.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        if moved(middle) < swing:
-            low = middle
-        else:
-            high = middle
-    return high, slope(high)
+    time = _first_crossing(lambda t: moved(t) - swing, 0.0, high)
+    return time, slope(time)
 
+
+# FIRST STAGE ALONG THE EDGE
+
+def _segment_time(capacitance, current, width):
+    """Time to move width across one step where C and the current both run straight, each
+    given at the step's two ends: the integral of C dv / i."""
+    start, slope = current[0], (current[1] - current[0]) / width
+    if current[0] <= 0 or current[1] <= 0:
+        return math.inf
+    ratio = slope * width / start
+    if abs(ratio) < 1e-4:
+        first, second = 1 - ratio / 2 + ratio * ratio / 3, 0.5 - ratio / 3 + ratio * ratio / 4
+    else:
+        first = math.log1p(ratio) / ratio
+        second = (1 - first) / ratio
+    growth = (capacitance[1] - capacitance[0]) / width
+    return capacitance[0] * width / start * first + growth * width * width / start * second
+
+
+def edge_curve(parameters, edge):
+    """Distance moved from the held level, C_out1 and the current that stage 1 sources toward
+    the trip with its inputs balanced, at each step of the edge."""
+    p = parameters
+    swing = edge_terms(p, edge)["swing1"]
+    capacitance_names, current_names = edge_names(edge)
+    moved = swing * np.arange(EDGE_POINTS + 1) / EDGE_POINTS
+    capacitance = 1e-15 * np.array([p[name] for name in capacitance_names])
+    current = 1e-6 * np.array([p[name] for name in current_names])
+    return moved, capacitance, current
+
+
+def stage1_time(parameters, edge, drive, distance):
+    """Time for out1 to move distance from its held level, with C_out1 and the balanced
+    current read along the edge and the input adding drive: t = integral of C dv / i.
+    Near the clamps C comes out negative, because the clamps' current lags the level. That lag
+    is what the DC current leaves out, so both are kept as measured."""
+    moved, capacitance, current = edge_curve(parameters, edge)
+    current = current + drive
+    total = 0.0
+    for index in range(EDGE_POINTS):
+        if moved[index] >= distance:
+            break
+        stop = min(moved[index + 1], distance)
+        ends = [moved[index], stop]
+        c_ends = np.interp(ends, moved, capacitance)
+        i_ends = np.interp(ends, moved, current)
+        step = _segment_time(c_ends, i_ends, stop - moved[index])
+        if math.isinf(step):
+            level = parameters["out1_low_v"] + moved[index] if edge == "rise" else parameters["out1_high_v"] - moved[index]
+            raise ModelError(f"the {edge} edge stalls near {level:.3f} V, where stage 1 sources no current toward the trip")
+        total += step
+    if total <= 0:
+        raise ModelError(f"the {edge} edge reaches out1 at {distance * 1e3:.0f} mV from its held level in no time")
+    return total
+
+
+# STAGE TERMS
 
 def edge_terms(parameters, edge):
     """Stage parameters of one output edge. The rising output has out1 rising from its low
@@ -149,8 +276,8 @@ def edge_terms(parameters, edge):
         raise ModelError(f"held out1 levels {p['out1_low_v']:.3f} and {p['out1_high_v']:.3f} V do not bracket the trip at {p['trip_v']:.3f} V")
 
     # The cout1 sweep holds stage 2 at its DC state at each out1 level, so its charge to the
-    # trip already holds the Miller charge of M6 for out2 from its rail to mid-supply. That
-    # charge is taken out here and added back as a lump at the trip, where out2 really moves.
+    # trip holds the Miller charge of M6 for out2 from its rail to mid-supply. A ramp draws it
+    # on the way and a step at the trip, as a lump.
     miller = 1e-15 * p[f"miller_{edge}_fc"]
     c_out1 = 1e-15 * p[f"c_out1_{edge}_ff"] - miller / swing1
     if c_out1 <= 0:
@@ -172,6 +299,8 @@ def edge_terms(parameters, edge):
         "lag": 1e-9 * p[f"lag_{edge}_ns"],
         # The systematic offset moves out1's final value against the trip, one way for each edge
         "offset": 1e-3 * p["systematic_mv"] * (1 if rising else -1),
+        # Out2 leaves its rail once out1 comes this close to the trip
+        "window": p["vdd_v"] / 2 / p["a2"],
     }
 
 
@@ -180,51 +309,76 @@ def inverter_time(parameters, edge, slope2):
     between the measured ramps and along the end segments beyond them."""
     half_time = parameters["vdd_v"] / 2 / slope2
     halves = np.array(INVERTER_HALF_TIMES)
-    delays = 1e-9 * np.array([parameters[_inverter_name(edge, half)] for half in INVERTER_HALF_TIMES])
+    delays = 1e-9 * np.array([parameters[inverter_name(edge, half)] for half in INVERTER_HALF_TIMES])
     segment = int(np.clip(np.searchsorted(halves, half_time) - 1, 0, halves.size - 2))
     slope = (delays[segment + 1] - delays[segment]) / (halves[segment + 1] - halves[segment])
     return float(delays[segment] + slope * (half_time - halves[segment]))
 
 
+# STEP AND RAMP DELAYS
+
 def step_delay(parameters, edge, overdrive):
-    """Delay of one edge from the input step's midpoint, term by term, in seconds. Out1 heads
-    from its held level for balance plus A1 times the overdrive and passes the trip before
-    out2 moves, so the Miller charge of M6 is drawn there as a lump."""
+    """Delay of one edge from the input step's midpoint, term by term, in seconds.
+
+    Out1 leaves its held level with stage 1's current, gm1 times the overdrive up to the
+    full-switch current I1, plus the current it sources toward the trip with balanced inputs.
+    Once out1 is within vdd / (2 A2) of the trip, out2 leaves its rail. From there the two
+    stages are the two-pole step response, out1 with the C_out1 of that point and gds1, and
+    out2 with tau2 and its slew rate. The Miller charge of M6 is drawn at the trip as a lump."""
     p = parameters
     terms = edge_terms(p, edge)
-    a1_overdrive = p["a1"] * (overdrive - terms["offset"])
-    if a1_overdrive <= 0:
-        raise ModelError(f"{overdrive * 1e3:g} mV does not overcome the systematic offset of {p['systematic_mv']:.3f} mV")
-    t1 = stage1_time(terms["swing1"], a1_overdrive, terms["tau1"], terms["sr1"])
-    slope1 = min(a1_overdrive / terms["tau1"], terms["sr1"])
-    miller = terms["miller"] / (terms["c_out1"] * slope1)
-    return _delay(p, edge, terms, t1, miller, slope1)
+    overdrive = overdrive - terms["offset"]
+    if overdrive <= 0:
+        raise ModelError(f"the overdrive does not overcome the systematic offset of {p['systematic_mv']:.3f} mV")
+    window = terms["window"]
+    if window >= terms["swing1"]:
+        raise ModelError(f"out1's held level lies within {window * 1e3:.1f} mV of the trip, where out2 is already off its rail")
+
+    gds1 = 1e-6 * p["gds1_us"]
+    drive = min(1e-6 * p["gm1_us"] * overdrive, 1e-6 * p[f"i1_{edge}_ua"])
+    entry = stage1_time(p, edge, drive, terms["swing1"] - window)
+    moved, capacitance, _ = edge_curve(p, edge)
+    c_window = float(np.interp(terms["swing1"] - window, moved, capacitance))
+    if c_window <= 0:
+        raise ModelError(f"C_out1 of the {edge} edge is not positive near the trip")
+
+    # TWO POLES FROM THE WINDOW
+    tau1 = c_window / gds1
+    reach = drive / gds1
+    to_trip = tau1 * math.log1p(window / reach)
+    half = p["vdd_v"] / 2
+    to_middle, slope2 = two_pole_time(p["a2"] * (reach + window), tau1, terms["tau2"], half, terms["sr2"])
+
+    stage1 = entry + to_trip
+    stage2 = to_middle - to_trip
+    miller = terms["miller"] / drive
+    inverter = inverter_time(p, edge, slope2)
+    return {"lag": terms["lag"], "stage1": stage1, "miller": miller, "stage2": stage2, "inverter": inverter,
+            "total": terms["lag"] + stage1 + miller + stage2 + inverter,
+            "slope1": drive / c_window, "slope2": slope2, "c_window": c_window, "tau1": tau1}
 
 
 def ramp_delay(parameters, edge, rate):
     """Delay of one edge from the zero crossing of an input ramping at rate (V/s), term by
     term. Out1 leaves its held level once balance plus A1 times the input reaches it and
     follows the ramp one pole behind. Out2 moves along with it, so the Miller charge is drawn on
-    the way, as the cout1 sweep holds it, and not as a lump."""
+    the way, as the cout1 sweep holds it, and not as a lump. Out1 passes the trip as a ramp,
+    and out2 follows it one pole behind."""
     p = parameters
     terms = edge_terms(p, edge)
     c_out1 = terms["c_out1"] + terms["miller"] / terms["swing1"]
     tau1 = c_out1 / (1e-6 * p["gds1_us"])
     drive = p["a1"] * rate
     t1, slope1 = pole_ramp_time(drive / tau1, tau1, terms["swing1"], terms["sr1"] * terms["c_out1"] / c_out1)
-    return _delay(p, edge, terms, t1 - terms["swing1"] / drive, 0.0, slope1)
+    t1 -= terms["swing1"] / drive
 
-
-def _delay(parameters, edge, terms, t1, miller, slope1):
-    """Stage 2 and the inverter behind out1 passing the trip at slope1. Out2 leaves its rail
-    once out1 is within half the supply over A2 of the trip, and follows one pole behind."""
-    p = parameters
     drive2 = p["a2"] * slope1
-    t2, slope2 = pole_ramp_time(drive2 / terms["tau2"], terms["tau2"], p["vdd_v"] / 2, terms["sr2"])
-    t2 -= p["vdd_v"] / 2 / drive2
-    t_inv = inverter_time(p, edge, slope2)
-    return {"lag": terms["lag"], "stage1": t1, "miller": miller, "stage2": t2, "inverter": t_inv,
-            "total": terms["lag"] + t1 + miller + t2 + t_inv, "slope1": slope1, "slope2": slope2}
+    half = p["vdd_v"] / 2
+    t2, slope2 = pole_ramp_time(drive2 / terms["tau2"], terms["tau2"], half, terms["sr2"])
+    t2 -= half / drive2
+    inverter = inverter_time(p, edge, slope2)
+    return {"lag": terms["lag"], "stage1": t1, "miller": 0.0, "stage2": t2, "inverter": inverter,
+            "total": terms["lag"] + t1 + t2 + inverter, "slope1": slope1, "slope2": slope2}
 
 
 # OFFSET
@@ -312,8 +466,9 @@ def model_figures(parameters):
     for edge in EDGES:
         terms = edge_terms(p, edge)
         figures[f"c_out1_{edge}_ff"] = p[f"c_out1_{edge}_ff"]
-        figures[f"tau1_{edge}_ns"] = 1e9 * terms["tau1"]
-        figures[f"sr1_{edge}_v_per_ns"] = 1e-9 * terms["sr1"]
+        figures[f"c_out1_{edge}_trip_ff"] = 1e15 * steps[edge]["c_window"]
+        figures[f"tau1_{edge}_ns"] = 1e9 * steps[edge]["tau1"]
+        figures[f"sr1_{edge}_v_per_ns"] = 1e-9 * 1e-6 * p[f"i1_{edge}_ua"] / steps[edge]["c_window"]
         figures[f"tau2_{edge}_ns"] = 1e9 * terms["tau2"]
         figures[f"sr2_{edge}_v_per_ns"] = 1e-9 * terms["sr2"]
     figures["out1_low_v"] = p["out1_low_v"]
@@ -334,377 +489,20 @@ def model_figures(parameters):
     return figures
 
 
-# DECKS
-
-def cell_names(netlist):
-    return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
-
-
-def compose(top, path, folder, cells, tail=""):
-    """A deck of the project with its own copies of the netlist's cells left out, as sign-off
-    does for a plain deck, and the extra lines put before its end."""
-    lines, skipping = [], False
-    for line in expand(path, folder).splitlines():
-        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if start and start[1].lower() in cells:
-            skipping = True
-        if not skipping and not re.fullmatch(r"\s*\.end\s*", line, re.I):
-            lines.append(line)
-        if skipping and re.match(r"\s*\.ends\b", line, re.I):
-            skipping = False
-    return top + "\n".join(lines) + "\n" + tail + ".end\n"
-
-
-# MEASUREMENTS
-
-def _at(x, values, where, what):
-    if not x[0] <= where <= x[-1]:
-        raise ModelError(f"{what}: {where:.4g} lies outside the sweep {x[0]:.4g} to {x[-1]:.4g}")
-    return float(np.interp(where, x, values))
-
-
-def _slope(x, values, where, what):
-    return abs(_at(x, np.gradient(values, x), where, what))
-
-
-def read_rows(path, columns):
-    try:
-        rows = read_appended(path, columns)
-    except WaveformError as error:
-        raise ModelError(str(error)) from None
-    if rows.shape[1] < 3:
-        raise ModelError(f"{path}: {rows.shape[1]} rows, too few to integrate")
-    return rows
-
-
-def dc_parameters(folder, vdd, trip):
-    folder = Path(folder)
-    p = {}
-
-    # INPUT SWEEP
-    wave = read_waveform(folder / "model_input.txt", ["v(xdut.xcmp.out1)", "i(vout1)", "v(xone.xcmp.x1.n1)"])
-    differential, out1 = wave.time, wave["v(xdut.xcmp.out1)"]
-    times, _ = crossings(differential, out1, trip)
-    if times.size != 1:
-        raise ModelError(f"out1 crosses the trip {times.size} times in the input sweep, not once")
-    systematic = float(times[0])
-    p["systematic_mv"] = 1e3 * systematic
-    p["a1"] = _slope(differential, out1, systematic, "A1")
-    p["gm1_us"] = 1e6 * _slope(differential, wave["i(vout1)"], systematic, "gm1")
-    # M1's change of current goes into the diode M3, so n1 moves by gm1/2 over gm3
-    p["gm3_gm1"] = 1 / (2 * _slope(differential, wave["v(xone.xcmp.x1.n1)"], systematic, "n1"))
-
-    # FULL SWITCH
-    wave = read_waveform(folder / "model_current.txt", ["i(vout1)", "v(xdut.xcmp.out2)"])
-    current, out2 = wave["i(vout1)"], wave["v(xdut.xcmp.out2)"]
-    p["i1_rise_ua"], p["i1_fall_ua"] = 1e6 * abs(float(current[-1])), 1e6 * abs(float(current[0]))
-    out2_low, out2_high = float(out2[-1]), float(out2[0])
-    if out2_high - out2_low < 0.8 * vdd:
-        raise ModelError(f"out2 swings only from {out2_low:.3f} to {out2_high:.3f} V between the held inputs")
-
-    # CONDUCTANCES
-    wave = read_waveform(folder / "model_out1.txt", ["i(vout1)", "i(vout2)"])
-    p["gds1_us"] = 1e6 * _slope(wave.time, wave["i(vout1)"], trip, "gds1")
-    p["gm6_us"] = 1e6 * _slope(wave.time, wave["i(vout2)"], trip, "gm6")
-    wave_out2 = read_waveform(folder / "model_out2.txt", ["i(vout2)"])
-    p["a2"] = p["gm6_us"] / (1e6 * _slope(wave_out2.time, wave_out2["i(vout2)"], vdd / 2, "gds2"))
-    return p, (out2_low, out2_high)
-
-
-def out2_parameters(folder, vdd, out2_levels):
-    levels, capacitance, miller = read_rows(Path(folder) / "model_cout2.txt", ("out2", "cap", "miller"))
-    out2_low, out2_high = (min(max(level, levels[0]), levels[-1]) for level in out2_levels)
-    p = {}
-    try:
-        for edge, rail in (("rise", out2_high), ("fall", out2_low)):
-            p[f"c_out2_{edge}_ff"] = 1e15 * average(levels, capacitance, rail, vdd / 2)
-            p[f"miller_{edge}_fc"] = 1e15 * abs(average(levels, miller, rail, vdd / 2) * (rail - vdd / 2))
-    except Cout1Error as error:
-        raise ModelError(f"out2 sweep: {error}") from None
-    return p
-
-
-def stage2_currents(folder, parameters):
-    wave = read_waveform(Path(folder) / "model_held.txt", ["i(vout2)"])
-    if wave.time.size != 2 or not np.allclose(wave.time, [parameters["out1_low_v"], parameters["out1_high_v"]], atol=1e-3):
-        raise ModelError("the stage-2 currents are not at out1's two held levels")
-    current = wave["i(vout2)"]
-    return {"i7_ua": 1e6 * abs(float(current[0])), "i6_peak_ua": 1e6 * abs(float(current[1]))}
-
-
-def noise_at_out1(log):
-    match = re.search(r"^\s*onoise_total\s*=\s*(\S+)", log, re.M)
-    if not match:
-        raise ModelError("the DC deck printed no onoise_total")
-    return 1e6 * float(match[1])
-
-
-def inverter_sources(vdd):
-    """Sources of the inverter deck: out2 forced through ramps of each half time, falling and
-    then rising, and the inputs stepped through zero once each way from a held 100 mV, for the
-    input lag. Returns the sources, the middle of each ramp and the stop time."""
-    points, marks = [(0.0, vdd)], []
-    now = INVERTER_SETTLE
-    for half in INVERTER_HALF_TIMES:
-        for start, stop, edge in ((vdd, 0.0, "rise"), (0.0, vdd, "fall")):
-            points += [(now, start), (now + 2 * half, stop)]
-            marks.append((edge, half, now + half))
-            now += 2 * half + INVERTER_SETTLE
-    ramp = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
-
-    held, steps = 0.1, []
-    for index, level in enumerate((-held, OVERDRIVE, held, -OVERDRIVE)):
-        steps.append((index * now / 4 + (100e-12 if index else 0.0), level))
-        steps.append(((index + 1) * now / 4, level))
-    inputs = {side: " ".join(f"{time:.6g} {sign * level / 2:.6g}" for time, level in steps) for side, sign in (("p", 1), ("n", -1))}
-    return f"VSP srcp 0 pwl({inputs['p']})\nVSN srcn 0 pwl({inputs['n']})\nVRAMP xdut.xcmp.out2 0 pwl({ramp})\n", marks, now
-
-
-def inverter_parameters(path, vdd, marks):
-    """Inverter delay after each out2 ramp, and the lag of the core inputs behind the pins."""
-    wave = read_waveform(path, ["v(xdut.xcmp.out2)", "v(out)", "v(srcp)", "v(srcn)", "v(xdut.inp_core)", "v(xdut.inn_core)"])
-    out_times, out_rising = crossings(wave.time, wave["v(out)"], vdd / 2)
-    p = {}
-    for edge, half, middle in marks:
-        later = out_times[(out_times > middle - half) & (out_rising == (edge == "rise"))]
-        if not later.size:
-            raise ModelError(f"out does not {edge} after the out2 ramp of {half * 1e9:g} ns")
-        p[_inverter_name(edge, half)] = 1e9 * (later[0] - middle)
-
-    pins = [step for step in find_steps(wave.time, wave["v(srcp)"] - wave["v(srcn)"]) if step.through_zero]
-    core = [step for step in find_steps(wave.time, wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"]) if step.through_zero]
-    if len(pins) != 2 or [step.upward for step in pins] != [step.upward for step in core]:
-        raise ModelError("the core inputs do not step through zero once each way with the pins")
-    for pin, inner in zip(pins, core):
-        p["lag_rise_ns" if pin.upward else "lag_fall_ns"] = 1e9 * (inner.midpoint - pin.midpoint)
-    return p
-
-
-def step_parameters(folder, vdd, trip):
-    """Pin and core delays, the input lag and the transistors' own stage times of one step deck."""
-    folder = Path(folder)
-    wave = read_waveform(folder / "delay.txt", ["v(srcp)", "v(srcn)", "v(xdut.inp_core)", "v(xdut.inn_core)", "v(out)"])
-    stages = read_waveform(folder / "stages.txt", ["v(xdut.xcmp.out1)", "v(xdut.xcmp.out2)"])
-    time, out = wave.time, wave["v(out)"]
-    pins = measure_edges(time, wave["v(srcp)"] - wave["v(srcn)"], out, vdd)
-    core = measure_edges(time, wave["v(xdut.inp_core)"] - wave["v(xdut.inn_core)"], out, vdd)
-    if [edge.rising for edge in pins] != [edge.rising for edge in core]:
-        raise ModelError("the core inputs do not step with the pins")
-
-    figures = worst_delays(pins)
-    out1_times, _ = crossings(stages.time, stages["v(xdut.xcmp.out1)"], trip)
-    out2_times, _ = crossings(stages.time, stages["v(xdut.xcmp.out2)"], vdd / 2)
-    for name in EDGES:
-        worst = max((index for index, edge in enumerate(pins) if edge.rising == (name == "rise")), key=lambda index: pins[index].delay)
-        edge = pins[worst]
-        figures[f"lag_{name}_ns"] = 1e9 * (core[worst].step.midpoint - edge.step.midpoint)
-        out1 = out1_times[out1_times > edge.step.start]
-        out2 = out2_times[out2_times > edge.step.start]
-        if not out1.size or not out2.size or not edge.step.midpoint < out1[0] < out2[0] < edge.crossing:
-            raise ModelError(f"out1 and out2 do not cross in order in the {name} edge at {edge.step.midpoint * 1e9:.2f} ns")
-        figures[f"stage1_{name}_ns"] = 1e9 * (out1[0] - edge.step.midpoint)
-        figures[f"stage2_{name}_ns"] = 1e9 * (out2[0] - out1[0])
-        figures[f"inverter_{name}_ns"] = 1e9 * (edge.crossing - out2[0])
-    return figures
-
-
-def run_step(top, folder, cells, overdrive):
-    tail = (".control\nwrdata stages.txt v(xdut.xcmp.out1) v(xdut.xcmp.out2)\n.endc\n")
-    parameters = f".param od={overdrive:.6g} cm=0\n"
-    run(compose(top + parameters, ROOT / "benches/delay_step.inc", folder, cells, tail), folder, f"step_{overdrive * 1e3:.0f}mv")
-
-
-def measure(folder, vdd):
-    """Every parameter of the model at the corner of this run, and the transistors' own 10 mV
-    figures."""
-    header, netlist, _ = signoff_files()
-    cells = cell_names(netlist)
-    top = f"* model\n.include {header}\n.include {netlist}\n"
-
-    # HELD LEVELS, TRIP AND C_OUT1
-    run(compose(top, ROOT / "benches/cout1.sp", folder, cells), folder, "cout1")
-    try:
-        levels = measure_cout1(folder / "levels.txt", folder / "capacitance.txt")
-    except Cout1Error as error:
-        raise ModelError(f"cout1 deck: {error}") from None
-    parameters = {
-        "vdd_v": vdd,
-        "out1_low_v": levels["out1_low_v"],
-        "out1_high_v": levels["out1_high_v"],
-        "trip_v": levels["trip_v"],
-        "c_out1_rise_ff": levels["cout1_rise_ff"],
-        "c_out1_fall_ff": levels["cout1_fall_ff"],
-    }
-
-    # GAINS, CURRENTS, OUT2 AND NOISE
-    held = f".param trip={levels['trip_v']:.6g} out1_low={levels['out1_low_v']:.6g} out1_high={levels['out1_high_v']:.6g}\n"
-    log = run(compose(top + held, ROOT / "benches/model_dc.inc", folder, cells), folder, "dc")
-    dc, out2_levels = dc_parameters(folder, vdd, levels["trip_v"])
-    parameters |= dc
-    parameters |= out2_parameters(folder, vdd, out2_levels)
-    parameters |= stage2_currents(folder, parameters)
-    parameters["noise_out1_uv"] = noise_at_out1(log)
-
-    # INVERTER AND INPUT LAG
-    source, marks, stop = inverter_sources(vdd)
-    control = (f".control\ntran 50p {stop:.6g}\nset wr_singlescale\nset wr_vecnames\n"
-               "wrdata inverter.txt v(xdut.xcmp.out2) v(out) v(srcp) v(srcn) v(xdut.inp_core) v(xdut.inn_core)\n.endc\n")
-    run(compose(top, ROOT / "benches/model_dut.inc", folder, cells, source + control), folder, "inverter")
-    parameters |= inverter_parameters(folder / "inverter.txt", vdd, marks)
-
-    # TRANSISTORS AT 10 MV
-    run_step(top, folder, cells, OVERDRIVE)
-    transistors = step_parameters(folder, vdd, levels["trip_v"])
-    return parameters, transistors, (top, cells)
-
-
-def ramp_inputs():
-    """Inputs of the ramp deck: for each current ramp, each direction in turn from a held
-    100 mV of the other sign, a step to RAMP_START short of zero and the ramp through it."""
-    points, marks, now, level = [(0.0, -RAMP_HELD)], [], 0.0, -RAMP_HELD
-    for name, slope in CURRENT_RAMPS.items():
-        rate = SWITCH_RESISTANCE * slope
-        for edge in EDGES:
-            sign = 1 if edge == "rise" else -1
-            if level != -sign * RAMP_HELD:
-                now += 100e-12
-                points.append((now, -sign * RAMP_HELD))
-            now += RAMP_HOLD
-            points.append((now, -sign * RAMP_HELD))
-            now += 100e-12
-            points.append((now, -sign * RAMP_START))
-            zero = now + RAMP_START / rate
-            now = zero + RAMP_WINDOW[name]
-            level = sign * rate * RAMP_WINDOW[name]
-            points.append((now, level))
-            marks.append((name, edge, zero))
-    text = {side: " ".join(f"{time:.9g} {sign * level / 2:.6g}" for time, level in points) for side, sign in (("p", 1), ("n", -1))}
-    return f"VSP srcp 0 pwl({text['p']})\nVSN srcn 0 pwl({text['n']})\n", marks, now
-
-
-def ramp_decisions(path, vdd, marks):
-    wave = read_waveform(path, ["v(out)"])
-    out_times, out_rising = crossings(wave.time, wave["v(out)"], vdd / 2)
-    decisions = {}
-    for name, edge, zero in marks:
-        rate = SWITCH_RESISTANCE * CURRENT_RAMPS[name]
-        later = out_times[(out_times > zero - RAMP_START / rate) & (out_times < zero + RAMP_WINDOW[name]) & (out_rising == (edge == "rise"))]
-        if not later.size:
-            raise ModelError(f"out does not {edge} on the {name} A/us ramp")
-        decisions[(name, edge)] = 1e9 * (later[0] - zero)
-    return decisions
-
-
-def sweep_rows(parameters, top, cells, folder, vdd, first):
-    """Model against transistors at each overdrive and on each current ramp, for the table of
-    delay against overdrive."""
-    rows = []
-
-    def row(name, model, transistors):
-        rows.append({"input": name, **{f"model_{edge}_ns": f"{model[edge]:.3f}" for edge in EDGES},
-                     **{f"transistor_{edge}_ns": f"{transistors[edge]:.3f}" for edge in EDGES},
-                     "error_pct": f"{100 * (max(model.values()) / max(transistors.values()) - 1):.1f}"})
-
-    for overdrive in OVERDRIVES:
-        if overdrive == OVERDRIVE:
-            transistors = first
-        else:
-            run_step(top, folder, cells, overdrive)
-            transistors = step_parameters(folder, vdd, parameters["trip_v"])
-        model = {edge: 1e9 * step_delay(parameters, edge, overdrive)["total"] for edge in EDGES}
-        row(f"step {overdrive * 1e3:g} mV", model, {edge: transistors[f"{edge}_ns"] for edge in EDGES})
-
-    source, marks, stop = ramp_inputs()
-    control = f".control\ntran 0.1n {stop:.9g}\nset wr_singlescale\nset wr_vecnames\nwrdata ramp.txt v(out)\n.endc\n"
-    run(compose(top, ROOT / "benches/model_dut.inc", folder, cells, source + control), folder, "ramp")
-    decisions = ramp_decisions(folder / "ramp.txt", vdd, marks)
-    for name, slope in CURRENT_RAMPS.items():
-        model = {edge: 1e9 * ramp_delay(parameters, edge, SWITCH_RESISTANCE * slope)["total"] for edge in EDGES}
-        row(f"ramp {slope * 1e-6:g} A/us", model, {edge: decisions[(name, edge)] for edge in EDGES})
-    return rows
-
-
-def write_table(path, sources):
-    """Rows of each corner's sweep in one table, under a line that says how it was made."""
-    lines = ["# Generated by make overdrive, which runs the model bench with ZCD_OVERDRIVE_SWEEP=1 at each corner: "
-             "model against transistors, stage 1, stage 2 and the bias bank extracted\n"]
-    header = None
-    for source in sources:
-        source = Path(source)
-        try:
-            rows = source.read_text().splitlines(keepends=True)
-        except OSError as error:
-            raise ModelError(f"{source}: cannot be read ({error.strerror or error})") from None
-        if not rows:
-            raise ModelError(f"{source}: empty")
-        if header is None:
-            header = rows[0]
-            lines.append(header)
-        elif rows[0] != header:
-            raise ModelError(f"{source}: columns differ from the first table's")
-        lines += rows[1:]
-    Path(path).write_text("".join(lines))
-
-
-# MAIN
-
-def compare(figures, transistors):
-    result = {
-        "transistor_rise_ns": transistors["rise_ns"],
-        "transistor_fall_ns": transistors["fall_ns"],
-        "transistor_delay_ns": transistors["delay_ns"],
-        "delay_error_pct": 100 * (figures["model_delay_ns"] / transistors["delay_ns"] - 1),
-        "rise_error_pct": 100 * (figures["model_rise_ns"] / transistors["rise_ns"] - 1),
-        "fall_error_pct": 100 * (figures["model_fall_ns"] / transistors["fall_ns"] - 1),
-    }
-    for edge in EDGES:
-        for term in ("lag", "stage1", "stage2", "inverter"):
-            result[f"transistor_{term}_{edge}_ns"] = transistors[f"{term}_{edge}_ns"]
-    return result
-
-
 def show(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if name.startswith("p_") else f"{name} = {value:.4f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m zcd.model", description="Delay, offset, noise and decision risk of the comparator from parameters measured at one corner.")
-    parser.add_argument("--parameters", type=Path, help="run the model alone on this parameter file, with no simulation")
-    parser.add_argument("--table", type=Path, help="join the overdrive.csv files of the corners given into this table")
-    parser.add_argument("sweeps", nargs="*", type=Path, help="overdrive.csv of each corner, with --table")
+    parser = argparse.ArgumentParser(prog="python3 -m zcd.model", description="Delay, offset, noise and decision risk of the comparator from a parameter file of one corner.")
+    parser.add_argument("--parameters", type=Path, required=True, help="parameter file written by the model bench (params.txt in its run folder)")
     arguments = parser.parse_args(argv)
-    if bool(arguments.table) != bool(arguments.sweeps):
-        parser.error("--table and the corners' tables go together")
-
     try:
-        if arguments.table:
-            write_table(arguments.table, arguments.sweeps)
-            return 0
-        if arguments.parameters:
-            show(model_figures(read_parameters(arguments.parameters)))
-            return 0
-
-        vdd = supply_from_environment()
-        if vdd is None:
-            raise ModelError("SIGNOFF_VDD is not set")
-        folder = signoff_files()[2]
-        measured, transistors, (top, cells) = measure(folder, vdd)
-        write_parameters(folder / "params.txt", measured)
-        parameters = read_parameters(folder / "params.txt")
-        figures = model_figures(parameters)
-        figures |= compare(figures, transistors)
-
-        if os.environ.get(SWEEP_OVERDRIVE_VARIABLE):
-            rows = sweep_rows(parameters, top, cells, folder, vdd, transistors)
-            with open(folder / "overdrive.csv", "w", newline="") as handle:
-                writer = csv.DictWriter(handle, fieldnames=["corner", *rows[0]])
-                writer.writeheader()
-                writer.writerows({"corner": os.environ.get("SIGNOFF_CORNER", ""), **row} for row in rows)
-    except (ModelError, DeckError, WaveformError, DelayError) as error:
+        figures = model_figures(read_parameters(arguments.parameters))
+    except ModelError as error:
         print(f"zcd.model: {error}", file=sys.stderr)
         return 1
-
     show(figures)
     return 0
 
