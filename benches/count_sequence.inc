@@ -6,10 +6,34 @@
 VSP srcp 0 -25m
 VSN srcn 0 25m
 VSTART start_src 0 pwl(0 0 100n 0 100.1n {vdd} 600n {vdd} 600.1n 0)
+.param clock_start=10n
+
+.csparam supply={vdd}
 
 .control
 save v(out) v(ring) v(clk) v(test_mode) v(ring_mode) v(sdo) v(sdo_valid) v(xdut.inp_core) v(xdut.inn_core) v(xdut.tap_high)
-tran 0.2n 15u
+
+* TRANSIENT TO THE END OF THE READ-OUT
+* As in the function bench, the run stops 100 ns after sdo_valid falls or at its full length,
+* and a finished run is never resumed.
+let high = 0.9*supply
+let low = 0.1*supply
+let finish = 15u
+stop when v(sdo_valid) > $&high
+tran 1n $&finish
+delete all
+if time[length(time)-1] < finish
+  stop when v(sdo_valid) < $&low
+  resume
+  delete all
+end
+if time[length(time)-1] < finish
+  let final = time[length(time)-1] + 100n
+  stop when time > $&final
+  resume
+  delete all
+end
+
 set wr_singlescale
 set wr_vecnames
 wrdata sequence.txt v(out) v(ring) v(clk) v(test_mode) v(ring_mode) v(sdo) v(sdo_valid) v(xdut.inp_core) v(xdut.inn_core) v(xdut.tap_high)

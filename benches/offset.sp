@@ -23,11 +23,22 @@ XL8 out 0 0 vdd vdd load8 sky130_fd_sc_hd__inv_8
 XLR ring 0 0 vdd vdd load_ring sky130_fd_sc_hd__inv_1
 
 .control
-* COARSE, THEN FINE AROUND THE CROSSING
-dc vd -30m 30m 0.5m
+* TRIP SEARCH
+* Each sweep spans the crossing found by the one before, give or take that sweep's step, and the
+* last resolves it to 5 uV. Newton takes tens of iterations a point in this circuit, so the four
+* sweeps are kept to 82 points in all.
+dc vd -30m 30m 5m
 meas dc coarse when v(out)={vdd/2} rise=1
-let low = coarse - 0.6m
-let high = coarse + 0.6m
+let low = coarse - 5.5m
+let high = coarse + 5.5m
+dc vd $&low $&high 500u
+meas dc medium when v(out)={vdd/2} rise=1
+let low = medium - 550u
+let high = medium + 550u
+dc vd $&low $&high 50u
+meas dc fine when v(out)={vdd/2} rise=1
+let low = fine - 55u
+let high = fine + 55u
 dc vd $&low $&high 5u
 meas dc trip when v(out)={vdd/2} rise=1
 let offset_mv = 1000*trip

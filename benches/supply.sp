@@ -1,6 +1,7 @@
 * supply: vdd current in normal mode after reset, ladder and swap path off, out low then high
 .include ../spice/comparator.sp
 .include whole_circuit.inc
+.param clock_start=10n
 
 * INPUTS
 * 50 mV of each sign in turn, so both states of stage 2 are measured
@@ -9,7 +10,8 @@ VSP srcp 0 pwl(0 -25m 400n -25m 400.1n 25m)
 VSN srcn 0 pwl(0 25m 400n 25m 400.1n -25m)
 
 .control
-tran 0.1n 800n
+save i(VDD)
+tran 1n 800n
 meas tran idd_low avg i(VDD) from=200n to=400n
 meas tran idd_high avg i(VDD) from=600n to=800n
 let idd_low_ua = -1e6*idd_low

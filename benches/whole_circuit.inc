@@ -8,8 +8,9 @@ VDDL vdd_logic 0 {vdd}
 IREF vdd iref 10u
 
 * CLOCK AND RESET
-* rst_n starts high and falls at 2 ns, because the logic only sees an input once it changes
-VCLK clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+* rst_n starts high and falls at 2 ns, because the logic only sees an input once it changes.
+* Each deck sets clock_start, the first clk edge.
+VCLK clk_src 0 pulse(0 {vdd} {clock_start} 100p 100p 9.9n 20n)
 VRST rst_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 40n 0 40.1n {vdd})
 RCLK clk_src clk 1k
 RRST rst_src rst_n 1k

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import zcd.count
-from zcd.count import CountError, delay10_figures, loop_figures, main, predict, step_figures, transition_times
+from zcd.count import CountError, delay10_figures, loop_figures, main, predict, step_figures, time_average, transition_times
 from zcd.waveform import WaveformError
 
 CASES = Path(__file__).parent / "cases"
@@ -129,6 +129,22 @@ def test_loop_figures(tmp_path, write_waveform, swap_up, swap_down, step_rise, s
     assert figures["clock_period_ns"] == pytest.approx(20.0)
     assert figures["ring_transition_ns"] == pytest.approx(0.8 * EDGE * 1e9, rel=0.01)
     assert (figures["loop_count"], figures["loop_time"], figures["ring_time"]) == (34, 295, 215)
+
+
+# TIME AVERAGE
+# One level for 90 ns in 10 points, the other for the last 10 ns in 1000 points
+@pytest.mark.parametrize("first, last, mean", [(10e-3, 20e-3, 11e-3), (20e-3, 10e-3, 19e-3)])
+def test_time_average_ignores_step_density(first, last, mean):
+    time = np.concatenate([np.linspace(0, 90e-9, 10), np.linspace(90.001e-9, 100e-9, 1000)])
+    values = np.where(time <= 90e-9, first, last)
+    assert time_average(time, values, -1.0, 1.0) == pytest.approx(mean, rel=0.002)
+    assert time_average(time, values, 95e-9, 1.0) == pytest.approx(last)
+
+
+def test_time_average_needs_two_points():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(CountError, match="fewer than two points"):
+        time_average(time, np.ones_like(time), 41e-9, 49e-9)
 
 
 @pytest.mark.parametrize("words", [(34, 295, 215), (34, 215, 295), (1023, 2047, 1)])

@@ -31,6 +31,15 @@ def transition_times(time, signal, vdd):
     return np.array(found)
 
 
+def time_average(time, values, start, stop):
+    """Mean over start to stop weighted by time, so that the dense steps at edges do not bias it."""
+    inside = (time > start) & (time < stop)
+    if np.count_nonzero(inside) < 2:
+        raise CountError(f"fewer than two points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns to average")
+    span = time[inside]
+    return float(np.trapezoid(values[inside], span) / (span[-1] - span[0]))
+
+
 def loop_figures(path, vdd):
     """Taps, swap delays and half-periods of the loop inside its count window, the ring period, and the read-out."""
     wave = read_waveform(path, ["v(out)", "v(ring)", "v(clk)", "v(test_mode)", "v(ring_mode)", "v(sdo)", "v(sdo_valid)",
@@ -84,7 +93,7 @@ def loop_figures(path, vdd):
     return {
         "tap_high_mv": 1e3 * float(np.mean(np.maximum(inp, inn))),
         "tap_low_mv": 1e3 * float(np.mean(np.minimum(inp, inn))),
-        "ladder_mv": 1e3 * float(np.mean(wave["v(xdut.tap_high)"][(time > start) & (time < stop)])),
+        "ladder_mv": 1e3 * time_average(time, wave["v(xdut.tap_high)"], start, stop),
         "swap_up_ns": 1e9 * float(np.mean(swap_up)),
         "swap_down_ns": 1e9 * float(np.mean(swap_down)),
         "half_high_ns": 1e9 * float(np.mean(high)),
