@@ -413,3 +413,182 @@ The first ramp response of the model, from which the decision risk comes, gave 5
   and ramps alike out2 leaves its rail once out1 is within half the supply over A2 of the trip.
   The ramps now agree with the transistors within 9% at tt and 6% at ss_hot
   (``tables/overdrive.csv``), and the 10 mV step delays moved by about 0.1 ns.
+
+Held levels and the ends of the input range
+-------------------------------------------
+
+The held_levels bench prints out1's held levels against the stage-2 trip at every corner and at
+-0.1, 0 and +0.1 V common mode. On the drawn design of commit 861247d (``signoff sim
+signoff/zcd.toml held_levels delay_10mv_cm_low delay_10mv_cm_high clamp``, 2026-12-26) the low
+level sat 262 to 355 mV under the trip and followed it, while the high level was M2's ceiling
+wherever the tail was low: V_SD2 was 34 to 68 mV with out1 held high, except at the cold
+corners with +0.1 V. At ss_hot with -0.1 V the high level was only 189 mV above the trip, and
+rise against fall read 35.9% (9.89 and 7.28 ns). At ff_hot it read 30.9%. The new probe of the
+high clamp (clamp bench, stage 1's pair off and n1 free, the clamp's current with its copy
+through M4) read 14 to 188 nA without mismatch and 418 nA at +3 sigma at ff_hot.
+
+- Cause: the tail follows the gates down, M2 reaches triode first, and the trip sits where the
+  mirror's density puts it. MRH at L = 3 um is in strong inversion, so the high clamp's step
+  above the trip shrinks as the temperature rises, the wrong way for a clamp that must pass
+  little at the trip when hot and hold out1 near it when cold.
+- Fix: the mirror and M6 run at 2.5 uA/um instead of 3.3, which lowers the trip by about 30 mV
+  under M2's ceiling, and the tail rises to 90 uA, so the rise is faster against the short
+  fall. The high clamp and its replica move to lvt PMOS at L = 1 um with MPR at lower density
+  than MCP, and MRH to L = 6.75 um, so the clamp's step over the trip grows with temperature.
+  MR widens with the mirror to keep the low clamp's current at the trip.
+
+The attempts were run on copies of the project, each with stage 1 and stage 2 changed, with
+``signoff sim COPY/signoff/zcd.toml BENCH --corner CORNER --schematic``. out1's estimate was
+raised from 0.2 to 22 fF (30 fF with the larger pair), which reproduces the extracted 10 mV
+delay of the drawn design at ss_hot on its schematic (9.12 and 8.20 ns at 20 fF, 9.72 and
+8.66 ns at 26 fF, against 9.41 and 8.61 ns extracted). Rise and fall are in ns, the percentage
+is rise against fall.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Attempt
+     - ss_hot, 0 V
+     - ss_hot, -0.1 V
+     - Other figures
+   * - Drawn design, 40 uA tail
+     - 9.12, 8.20 (11.1%)
+     - 9.40, 6.79 (38.5%)
+     - supply 78.8 uA
+   * - 1. Tail 60 uA, M7 15 uA, mirror and M6 as drawn
+     - 8.52, 6.24 (36.5%)
+     - 9.30, 5.46 (70.3%)
+     - the denser mirror raised the trip 49 mV at ss_hot (run with M6 at 2/1); gain 65.6 dB at
+       ff_hot, supply 103.6 uA
+   * - 2. Tail 60 uA, mirror 9/1, M6 3/1
+     - 7.88, 6.97 (13.1%)
+     - 8.11, 5.88 (38.0%)
+     - ff_hot at -0.1 V 30.0%
+   * - 3. Tail 60 uA, mirror 12/1, M6 4/1
+     - 7.72, 8.22 (6.4%)
+     - 7.80, 6.99 (11.7%)
+     - tt 25.1%, ss_cold 25.9%, ff_cold 25.5%, the fall long when cold; supply 98.5 uA,
+       offset sigma 1.95 mV at ff_hot
+   * - 4. As 3, M7 15 uA and M6 6/1
+     - 8.61, 9.41 (9.3%)
+     - 8.64, 7.96 (8.7%)
+     - tt 28.6%, ss_cold 30.6%
+   * - 5. As 3, MR 40/1, MCP 4/1 and MPR 4/1 lvt
+     - 8.08, 8.27 (2.4%)
+     - 8.15, 7.03 (16.0%)
+     - tt 18.2%, ss_cold 18.6%; high clamp 45 nA at ff_hot without mismatch
+   * - 6. Tail 80 uA, mirror 16/1, MR 50/1, MCP 16/1 and MPR 32/1 lvt
+     - 7.61, 7.55 (0.9%)
+     - 7.68, 6.41 (19.7%)
+     - tt 20.3%; supply 118.0 uA, offset sigma 1.88 mV at ff_hot
+   * - 7. As 6 with the pair at 80/0.6
+     - 8.88, 9.26 (4.4%)
+     - 8.95, 7.91 (13.1%)
+     - tt 24.2%; offset sigma 1.49 mV at ff_hot
+   * - 8. Tail 90 uA, pair 80/0.6, mirror 18/1, MR 60/1, as 6 otherwise
+     - 8.68, 8.85 (2.0%)
+     - 8.74, 7.61 (14.9%)
+     - tt 21.6%; supply 127.8 uA, gain 74.4 dB at ff_hot, offset sigma 1.45 mV at ff_hot, high
+       clamp 19.8 nA at +3 sigma at ff_hot
+   * - 9. As 8, MR 70/1, MRH 0.84/6
+     - 8.79, 8.83 (0.5%)
+     - 8.86, 7.60 (16.5%)
+     - tt 19.7%, ss_cold 13.2%, +0.1 V at ss_hot 11.5%; clamps 9.5 and 13.0 nA at +3 sigma at
+       ff_hot
+
+The high clamp's reference was tried in more than forty forms on attempts 3, 6, 8 and 9
+(clamp bench at ff_hot and ss_hot, held_levels and the 10 mV delay at tt and the cold
+corners): MRH at L = 1 to 8 um, stacked on clamp_ref or tied to vss, a trip replica at M6's own
+density in MRH's place, and MCP and MPR at L = 0.35 or 1 um, lvt or regular, at width ratios
+from 1/20 to 2. The clamp's current at the trip and the fall at the cold corners trade against
+each other along one curve: every 10 mV that the high level comes down at ss_cold costs 1.3 to
+1.6 times the current at ff_hot. With the trip replica in MRH's place the level at ss_cold was
+0.42 to 0.46 V over the trip once the current at ff_hot was down to 30 to 54 nA. Regular PMOS
+could not reach the level at ss_cold, and a wider MCP or a longer MRH each moved the design
+along the curve.
+
+Attempt 9, drawn with MR at 72 um (a whole number of units) and MNS at 36 um, read on the
+extracted blocks (``signoff sim signoff/zcd.toml ... --out build/sim/ext1``): edge rows 20.3%,
+21.3% and 19.7% at worst, but the high clamp at 20.35 nA at +3 sigma at ff_hot. MRH at L = 7 um
+then read 8.56 nA and 26.8% at tt, and at L = 6.5 um 13.3 nA and 24.3% (cm_low, ff_cold), too
+close to both rows. MCP widened to 24 um (six fingers) with MRH at L = 7 um gives on the
+extracted blocks (``--out build/sim/ext2``): rise against fall at most 21.8% (tt), 22.2% at
+-0.1 V (ss_cold) and 20.5% at +0.1 V (ff_cold), the low clamp 9.13 nA and the high clamp
+11.08 nA at +3 sigma at ff_hot, and M5's margin at ss_cold with +0.1 V 164 mV. The crossing
+at ss, 1.98 V and -40 C then read 26.0 % (Crossings of the comparator), and MRH at L = 6.75 um
+brings it to 24.7 %. That is the design as drawn. The whole ``make signoff`` of 2026-12-26 on
+it (commit 00a3aaf) reads rise against fall at most 20.1 % at 0 V (tt), 20.9 % at -0.1 V
+(ss_cold) and 19.3 % at +0.1 V (ff_cold), the low clamp 9.13 nA and the high clamp 13.7 nA at
++3 sigma at ff_hot, and ``signoff sim signoff/zcd.toml held_levels`` on the same design gives
+M5's margin at ss_cold with +0.1 V as 164 mV.
+
+MRH length read as an integer
+-----------------------------
+
+The first draw of MRH at L = 7 um failed LVS with high_ref split from MRH's drain.
+
+- Cause: the script halved ``mrh_length`` to place MRH's east strip under the high_ref trunk,
+  and Tcl divided the integer 7 by 2 as an integer.
+- Fix: the length is written as 7.0.
+
+C_out1 read negative near the clamps
+------------------------------------
+
+On the revised core the cout1 bench gave -170 to -523 fF for the falling edge at tt, and the
+model bench stopped at tt because C_out1 of the fall edge was not positive.
+
+- Cause: at 1 MHz a clamp that conducts near a held level adds the lag of its replica loop,
+  which reads as a negative capacitance over the first 0.1 to 0.2 V of each edge. The wider
+  high clamp made it dominate the falling edge.
+- Fix: the bench reads the admittance at 100 MHz. Between the held levels the capacitance is
+  the same at 1, 10 and 100 MHz (98 to 102 fF at 0.64 to 0.70 V at tt), while the region next
+  to each held level turns from -48 to +9 fF at the low level and from -523 to +99 fF at 1.06 V.
+  C_out1 at tt is then 76 fF rising and 107 fF falling, and 86 and 126 fF at ss_hot.
+
+Stretch rows within 130 uA
+--------------------------
+
+The offset comes first, because through 50 mOhm each mV of offset is 20 mA of current error
+against 5 mA per ns of delay at 5 A/us. On the extracted blocks the offset is now 4.30 mV at
+abs mean + 3 sigma of 30 samples (ss_hot), against 7.18 mV before, and the stretch is met. It
+costs delay: the 10 mV delay is 9.89 ns at ss_hot against 9.41 ns before, at 127.5 uA of
+supply against 78.8 uA, and the 8 ns stretch is missed.
+
+- Bound: the pair's area sets the offset and its width loads out1. Attempts 6 and 7 above
+  differ only in the pair (50/0.5 against 80/0.6 at 80 uA of tail, with out1's estimate raised
+  from 22 to 30 fF for the wider pair): the offset sigma at ff_hot falls from 1.88 to 1.49 mV
+  (3 sigma 5.64 to 4.47 mV) and the 10 mV delay at ss_hot rises from 7.61 to 9.26 ns. Tail
+  current buys delay back at about 0.04 ns per uA (attempts 7 and 8, 80 and 90 uA, 9.26 and
+  8.85 ns), so the 1.9 ns between the extracted 9.89 ns and 8 ns would need about 47 uA more,
+  175 uA of supply against the 130 uA budget and the 140 uA limit. Extraction adds about 1 ns
+  at ss_hot over these estimates (9.89 against 8.83 ns for attempt 9).
+- C_out1 from the held levels to the trip is 86 fF rising and 126 fF falling at ss_hot
+  (cout1 bench at 100 MHz) against the sizing report's budget of 90 fF, so the falling figure
+  stays listed.
+- The delay stretch stays listed in ``signoff/pending`` with 9.89 ns after the three recorded
+  attempts of the earlier design (Delay stretch missed after extraction) and attempts 6
+  to 9 here.
+
+Pair rows
+---------
+
+Each pair row now holds eight shared-drain units of two fingers, four of each device, with a
+dummy finger at each end (D AA BB AA BB BB AA BB AA D over D BB AA BB AA AA BB AA BB D). Both
+devices' centroids sit on each row's middle column and midway between the rows, so no
+gradient along the rows or across them leaves a term in the offset.
+
+Tester's delay at low passives
+------------------------------
+
+On the revised core the crossings put the tester's delay at the taps 15.04 % over the 10 mV
+bench's rise plus fall at ss, 1.62 V and -40 C with low passives, against the own row's 15 %
+(``signoff sim crossings/crossings.toml count --corner ss_cold_rc_low``, Crossings of the
+comparator).
+
+- Cause: low resistors put the high tap at 7.73 mV, so the loop's edges start from less
+  overdrive than the 10 mV bench's. The tester's figure is right for its own tap: it is within
+  10.49 % of the step bench between the actual taps there.
+- Not yet fixed. The case is listed in ``signoff/pending``. A tap that follows the resistor
+  corner, for example a copy current set by a resistor of the same kind, is the first thing to
+  try.

@@ -3,11 +3,15 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan, and who worked concrete cases through it by hand. A second reading of the plan added one
-case (S1). The built circuit was then reviewed (T1 to T5), and the plan revised after it was
-reviewed again (U1 to U4). Each table gives the cases that held, their fixes, and the test or
-run that covers each with what that run shows now. Figures are from the whole ``make signoff``
-of 2026-12-25 on the design of commit 12d347e, with stage 1, stage 2 and the bias bank
-simulated as their extracted layouts, unless another run is named.
+case (S1). The built circuit was then reviewed (T1 to T5), the plan revised after it was
+reviewed again (U1 to U4), the signed-off design reviewed (V1 to V8), and the plan for the
+steps after it (W1 to W5). Each table gives the cases that held, their fixes, and the test or
+run that covers each with what that run shows. The R to U tables give the figures of the
+whole ``make signoff`` of 2026-12-25 on the design of commit 12d347e, before the core was
+revised. The V and W tables give those of the whole sign-off of ``.ci/run`` of 2026-12-26 on a
+clean clone of commit 5e0f1e0 (SIGNOFF PASS on the comparator and the three drawn blocks), with
+stage 1, stage 2 and the bias bank simulated as their extracted layouts, unless another run is
+named.
 
 Review of the plan
 ------------------
@@ -259,3 +263,153 @@ Review of the revised plan
      - cout1 bench on the extracted stage 1 at every corner, delay_10mv stretch row
      - C_out1 40.5 fF rising and 70.1 fF falling at ss_hot, out1 wiring 13.1 fF. The ss_hot
        rise is 9.41 ns, and the 8 ns stretch is missed after three attempts (design notes).
+
+Review of the signed-off design
+-------------------------------
+
+V1, V2, V3, V4, V6 and V8 are closed, V5 with the CI run named in the README. V7 waits for the
+threshold step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 18 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - What it shows now
+   * - V1
+     - The held high level is M2's ceiling, not the high clamp's, so it follows the tail and
+       the input common mode; rise against fall is 35.9 % at ss_hot and 30.9 % at ff_hot
+       with the inputs at -0.1 V, and the two clamps come from two different replicas.
+     - high
+     - The mirror and M6 at 2.5 uA/um put the trip 33 mV lower under M2's ceiling (0.697 V at
+       ss_hot), and a 90 uA tail speeds the rise. The high clamp moved to lvt PMOS at L = 1 um
+       with MPR at lower density than MCP, on MRH at L = 6.75 um, so its step over the trip
+       grows with temperature. Both replicas are nfet_01v8 at L = 1 um or longer, each fed by
+       one PMOS unit of the tail's bias, and MNS ties the high one's current to MR. A trip replica at M6's
+       own density was tried for the high clamp and held out1 too far over the trip when
+       cold (design notes, Held levels and the ends of the input range).
+     - held_levels at every corner and common mode; own rows edge_mismatch,
+       edge_mismatch_cm_low and edge_mismatch_cm_high at every corner
+     - Rise against fall at most 20.1 % at 0 V (tt), 20.9 % at -0.1 V (ss_cold) and 19.3 %
+       at +0.1 V (ff_cold); at ss_hot and -0.1 V 14.1 %. The high level sits 260 to 440 mV
+       over the trip and the low level 330 to 445 mV under it.
+   * - V2
+     - The model's C_out1 is averaged over the swing, so its rising edge at 100 mV and tt
+       reads -33 % and only the worse edge is quoted.
+     - medium
+     - C_out1 and stage 1's current taken along each edge from the cout1 sweep and a DC sweep
+       of out1. The overdrive table prints each edge's error.
+     - ``make overdrive`` at tt and ss_hot, model pytest with level-dependent C in both
+       orders
+     - Per-edge errors in ``tables/overdrive.csv`` and the datasheet. The rising edge at
+       50 to 100 mV still reads 12 to 20 % short: out1 first dips and waits about 0.35 ns
+       while the tail and mirror recover from the low clamp, which the model leaves out.
+   * - V3
+     - The linear region is a cascade of ramps and reads 9 to 14 % short of the exact
+       two-pole step response at 10 mV.
+     - medium
+     - The exact two-pole step response in closed form, each stage's slew limit kept,
+       started from the held levels.
+     - model pytest against a two-pole system integrated in the test, unequal poles in both
+       orders; model_delay and model_delay_limit
+     - The closed form agrees with the integration within 1 %, and a 5 % change fails the
+       test. model_delay -4.8 % at tt, model_delay_limit 10.0 ns at ss_hot, m6_long caught.
+   * - V4
+     - The pair's rows hold six fingers of one device and four of the other, so a gradient
+       along the columns leaves a fifth of the row pitch between the centroids.
+     - low
+     - Each row holds four shared-drain units of each device with a dummy finger at each end.
+     - stage 1's layout script, its LVS and the offset row
+     - Centroids on each row's middle column and midway between the rows; offset 4.30 mV at
+       abs mean + 3 sigma (ss_hot).
+   * - V5
+     - CI took 29 min 8 s and 185 CPU-minutes on a clean clone.
+     - high
+     - The offset trip in four sweeps of 82 points, the test sequences at a 1 ns step and
+       stopped after the read-out, the clock started just before the sequence, the model
+       bench's C sweep cut to the swing.
+     - ``/usr/bin/time -v bash .ci/run`` on a clean clone with an empty HOME
+     - As in the README, with a CPU line per bench.
+   * - V6
+     - A reachable row (rise against fall at -0.1 V, 31.0 %) stood in signoff/pending.
+     - medium
+     - Carried through with V1, and the crossing's row replaced by the own row
+       edge_mismatch_cm_low.
+     - edge_mismatch_cm_low at every corner
+     - 20.9 % at worst (ss_cold); signoff/pending holds no reachable row.
+   * - V7
+     - A zero threshold decides before the zero crossing for 38 to 41 % of parts on a
+       0.5 A/us ramp.
+     - medium
+     - Programmable threshold and hysteresis, a later step.
+     - Rows of that step
+     - Waiting for the threshold step.
+   * - V8
+     - Empty wire-load section heads in stage2.sp and bias_bank.sp; the results tables name
+       tt as the corner of the flow's slack rows.
+     - low
+     - Heads removed; the results script names the flow's rows' corners as the slow and fast
+       Liberty and the RTL rows' as none.
+     - Reading; results pytest
+     - Mended.
+
+Review of the plan for steps 4 to 6
+-----------------------------------
+
+W1, W2 and W5 are closed with step 4, W2 with the delay stretch listed. W3 waits for the
+drawing of the whole IP and W4 for the threshold step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 22 18 21
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - What it shows now
+   * - W1
+     - A clamp under 20 nA at the trip sits about 0.31 V from it at 125 C, while M2's
+       ceiling at ss_hot and -0.1 V is only about 0.08 V over the trip, so a high clamp from
+       the trip replica cannot set the high level there.
+     - high
+     - At the low end the high level stays M2's ceiling, and balance comes from its height
+       (the lower trip) and the rise's speed (the tail). The high clamp has its own rows.
+       M5's margin at +0.1 V is an own row.
+     - held_levels; edge rows at both ends; own rows clamp_high_at_trip, clamp_high_nominal
+       and tail_headroom
+     - Ceiling 260 mV over the trip at ss_hot and -0.1 V; high clamp 13.7 nA at +3 sigma at
+       ff_hot (5.9 nA without mismatch); M5's margin 164 mV at ss_cold and +0.1 V.
+   * - W2
+     - Both stretch rows do not fit 110 uA.
+     - medium
+     - 130 uA budget, the offset first: the pair at 80/0.6 (48 um2), then the tail at 90 uA.
+     - offset and delay stretch rows; supply row
+     - Supply 127.5 uA at tt. Offset 4.30 mV, stretch met. 10 mV delay 9.89 ns at ss_hot,
+       stretch missed and listed with its bound: about 47 uA more would be needed (design
+       notes, Stretch rows within 130 uA).
+   * - W3
+     - A flat extraction of the whole top breaks the benches that reach inside it.
+     - medium
+     - Leaf-level decks for the dead loop, clamp and cout1; faults moved with their netlists.
+     - The first whole sign-off run with the top drawn
+     - Waiting for the drawing of the whole IP.
+   * - W4
+     - Switched threshold units kick out1 when a code changes, and in test mode a threshold
+       or hysteresis can kill the loop.
+     - medium
+     - Codes forced to 0 in test mode, taken after a decision, current steered between two
+       branches.
+     - A code step near the trip on a slow ramp; the count at each code
+     - Waiting for the threshold step.
+   * - W5
+     - After steps 5 and 6 CI cannot stay at 150 CPU-minutes without cuts.
+     - medium
+     - A CPU line per bench in the README; the cuts of V5.
+     - ``/usr/bin/time -v`` on a clean clone
+     - As in the README.

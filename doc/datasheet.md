@@ -9,10 +9,13 @@ edges.
 
 The comparator is a two-stage open-loop design with no compensation:
 
-- a PMOS input pair (W/L = 100 at L = 0.5 um) on an NMOS mirror, with out1 clamped from replicas
-  on both sides so that both edges start about the same distance from the trip,
-- an NMOS common-source second stage at the mirror's current density, so that the trip sits at
-  stage 1's balance,
+- a PMOS input pair (W = 80 um at L = 0.6 um) on a 90 uA tail of eighteen 5 uA units, loaded
+  by an NMOS mirror at 2.5 uA/um,
+- out1 clamped from replicas on both sides, an lvt NMOS clamp below the trip and an lvt PMOS
+  clamp at L = 1 um above it on a replica with MRH at L = 6.75 um, so that both edges start
+  about the same distance from the trip,
+- an NMOS common-source second stage whose M6 runs at the mirror's 2.5 uA/um, so that the trip
+  sits at stage 1's balance,
 - a minimum inverter into 50 fF of gate-driver logic,
 - a bias bank that mirrors the 10 uA reference on `iref` into both stages.
 
@@ -72,8 +75,10 @@ ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.62 V, 125 C, low passives) and ff_col
 
 ## Characteristics
 
-Every figure below comes from one whole sign-off run, `make signoff` of 2026-12-25 on the
-design of commit 12d347e, which ended SIGNOFF PASS on the comparator and on each drawn block.
+Every figure below comes from one whole sign-off run, `make signoff` of 2026-12-26 on commit
+00a3aaf, which ended SIGNOFF PASS on the comparator and on each drawn block. Commit 5e0f1e0
+adds only the row tail_headroom, and its CI run on a clean clone gave the same figures for
+every other row (README, Results).
 Stage 1, stage 2 and the bias bank are simulated as Magic's C-only extraction of their layouts.
 The pin gates, the ladder, the swap path, the output inverter and the kit's standard cells stay
 schematic, with estimated wire loads, so the View column says "drawn blocks extracted". Model
@@ -85,106 +90,147 @@ samples at the corner listed):
 
 | Row | Limit | Worst | Corner | View | Status |
 |---|---|---|---|---|---|
-| delay_10mv | at most 15 ns | 9.41 ns | ss_hot | drawn blocks extracted | met |
-| delay_10mv_stretch | at most 8 ns | 9.41 ns | ss_hot | drawn blocks extracted | missed, stretch |
-| delay_100mv | at most 5 ns | 4.2 ns | ss_hot | drawn blocks extracted | met |
-| dc_gain | at least 60 dB | 68.9 dB | ff_hot | drawn blocks extracted | met |
-| offset | within 10 mV | -7.18 mV | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
-| offset_stretch | within 6 mV | -7.18 mV | ff_hot, 3sigma of 30 samples | drawn blocks extracted | missed, stretch |
-| supply_current | at most 140 uA | 78.8 uA | tt | drawn blocks extracted | met |
-| test_count | within 15 % | -1.86 % | tt | drawn blocks extracted | met |
+| delay_10mv | at most 15 ns | 9.89 ns | ss_hot | drawn blocks extracted | met |
+| delay_10mv_stretch | at most 8 ns | 9.89 ns | ss_hot | drawn blocks extracted | missed, stretch |
+| delay_100mv | at most 5 ns | 4.47 ns | ss_hot | drawn blocks extracted | met |
+| dc_gain | at least 60 dB | 74.4 dB | ff_hot | drawn blocks extracted | met |
+| offset | within 10 mV | 4.3 mV | ss_hot, 3sigma of 30 samples | drawn blocks extracted | met |
+| offset_stretch | within 6 mV | 4.3 mV | ss_hot, 3sigma of 30 samples | drawn blocks extracted | met |
+| supply_current | at most 140 uA | 127 uA | tt | drawn blocks extracted | met |
+| test_count | within 15 % | 1.56 % | ff_cold | drawn blocks extracted | met |
 | function_typical | at most 0  | 0  | tt | drawn blocks extracted | met |
 | function | at most 0  | 0  | all 5 | drawn blocks extracted | met |
-| model_delay | within 15 % | 3.99 % | tt | model, parameters from drawn blocks extracted | met |
-| logic_bench | at most 0  | 0  | tt | RTL in Icarus | met |
-| logic_reset | at most 0  | 0  | tt | RTL in Icarus | met |
-| flow_route | at most 0  | 0  | tt | OpenROAD flow | met |
-| flow_setup | at least 0 ns | 3.72 ns | tt | OpenROAD flow | met |
-| flow_hold | at least 0 ns | 0.207 ns | tt | OpenROAD flow | met |
-| count_delay_sum | within 15 % | 7.96 % | ss_cold | drawn blocks extracted | met |
-| tester_resolution | at most 5 % | 3.23 % | ff_cold | drawn blocks extracted | met |
-| tester_vs_delay10 | within 15 % | -5.67 % | ss_hot | drawn blocks extracted | met |
+| model_delay | within 15 % | -4.76 % | tt | model, parameters from drawn blocks extracted | met |
+| logic_bench | at most 0  | 0  | none (RTL) | RTL in Icarus | met |
+| logic_reset | at most 0  | 0  | none (RTL) | RTL in Icarus | met |
+| flow_route | at most 0  | 0  | slow and fast Liberty | OpenROAD flow | met |
+| flow_setup | at least 0 ns | 3.72 ns | slow and fast Liberty | OpenROAD flow | met |
+| flow_hold | at least 0 ns | 0.207 ns | slow and fast Liberty | OpenROAD flow | met |
+| count_delay_sum | within 15 % | 10.4 % | ss_cold | drawn blocks extracted | met |
+| tester_resolution | at most 5 % | 3.08 % | ff_cold | drawn blocks extracted | met |
+| tester_vs_delay10 | within 15 % | -8.03 % | ss_hot | drawn blocks extracted | met |
 | ring_transition | at most 1.5 ns | 0.24 ns | ss_hot | drawn blocks extracted | met |
-| edge_mismatch | at most 25 % | 19.1 % | ff_cold | drawn blocks extracted | met |
-| clamp_at_trip | at most 20 nA | 15.2 nA | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
-| clamp_nominal | at most 20 nA | 11.1 nA | ff_hot | drawn blocks extracted | met |
+| edge_mismatch | at most 25 % | 20.1 % | tt | drawn blocks extracted | met |
+| edge_mismatch_cm_low | at most 25 % | 20.9 % | ss_cold | drawn blocks extracted | met |
+| edge_mismatch_cm_high | at most 25 % | 19.3 % | ff_cold | drawn blocks extracted | met |
+| clamp_at_trip | at most 20 nA | 9.13 nA | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
+| clamp_nominal | at most 20 nA | 6.65 nA | ff_hot | drawn blocks extracted | met |
+| clamp_high_at_trip | at most 20 nA | 13.7 nA | ff_hot, 3sigma of 30 samples | drawn blocks extracted | met |
+| clamp_high_nominal | at most 20 nA | 5.9 nA | ff_hot | drawn blocks extracted | met |
 | dead_loop | at most 0  | 0  | tt | drawn blocks extracted | met |
 | dead_loop_time | at most 0  | 0  | tt | drawn blocks extracted | met |
-| model_delay_limit | at most 15 ns | 9.81 ns | ss_hot | model, parameters from drawn blocks extracted | met |
-| cout1_rise | at most 50 fF | 40.5 fF | ss_hot | drawn blocks extracted | met |
-| cout1_fall | at most 50 fF | 70.1 fF | ss_hot | drawn blocks extracted | missed, stretch |
+| model_delay_limit | at most 15 ns | 10 ns | ss_hot | model, parameters from drawn blocks extracted | met |
+| cout1_rise | at most 90 fF | 85.7 fF | ss_hot | drawn blocks extracted | met |
+| cout1_fall | at most 90 fF | 126 fF | ss_hot | drawn blocks extracted | missed, stretch |
 
 The same rows at tt, and their least and greatest over the corners that each row runs:
 
 | Row | Typical (tt) | Least | Greatest | Unit | Corners |
 |---|---|---|---|---|---|
-| delay_10mv | 8 | 6.41 | 9.41 | ns | 5 |
-| delay_10mv_stretch | 8 | 6.41 | 9.41 | ns | 5 |
-| delay_100mv | 3.58 | 3.13 | 4.2 | ns | 5 |
-| dc_gain | 75.6 | 68.9 | 78.2 | dB | 5 |
-| offset | 7.05 | -7.18 | 7.16 | mV | 5 |
-| offset_stretch | 7.05 | -7.18 | 7.16 | mV | 5 |
-| supply_current | 78.8 | 78.8 | 78.8 | uA | 1 |
-| test_count | -1.86 | -1.86 | 0.416 | % | 5 |
+| delay_10mv | 8.7 | 6.69 | 9.89 | ns | 5 |
+| delay_10mv_stretch | 8.7 | 6.69 | 9.89 | ns | 5 |
+| delay_100mv | 3.97 | 3.41 | 4.47 | ns | 5 |
+| dc_gain | 78.9 | 74.4 | 80.8 | dB | 5 |
+| offset | 4.19 | -4.1 | 4.3 | mV | 5 |
+| offset_stretch | 4.19 | -4.1 | 4.3 | mV | 5 |
+| supply_current | 127 | 127 | 127 | uA | 1 |
+| test_count | -0.519 | -0.887 | 1.56 | % | 5 |
 | function_typical | 0 | 0 | 0 |  | 1 |
 | function | 0 | 0 | 0 |  | 5 |
-| model_delay | 3.99 | 3.99 | 3.99 | % | 1 |
+| model_delay | -4.76 | -4.76 | -4.76 | % | 1 |
 | logic_bench | 0 | 0 | 0 |  | 1 |
 | logic_reset | 0 | 0 | 0 |  | 1 |
 | flow_route | 0 | 0 | 0 |  | 1 |
 | flow_setup | 3.72 | 3.72 | 3.72 | ns | 1 |
 | flow_hold | 0.207 | 0.207 | 0.207 | ns | 1 |
-| count_delay_sum | 6.33 | 5.8 | 7.96 | % | 5 |
-| tester_resolution | 2.7 | 2.35 | 3.23 | % | 5 |
-| tester_vs_delay10 | -1.6 | -5.67 | 5.09 | % | 5 |
+| count_delay_sum | 6.89 | 6.04 | 10.4 | % | 5 |
+| tester_resolution | 2.56 | 2.22 | 3.08 | % | 5 |
+| tester_vs_delay10 | -2.19 | -8.03 | 5.64 | % | 5 |
 | ring_transition | 0.186 | 0.16 | 0.24 | ns | 5 |
-| edge_mismatch | 13.8 | 9.21 | 19.1 | % | 5 |
-| clamp_at_trip | not run | 6.07 | 15.2 | nA | 2 |
-| clamp_nominal | 7.78 | 4.79 | 11.1 | nA | 5 |
+| edge_mismatch | 20.1 | 2.1 | 20.1 | % | 5 |
+| edge_mismatch_cm_low | 19.6 | 9.49 | 20.9 | % | 5 |
+| edge_mismatch_cm_high | 18 | 11.6 | 19.3 | % | 5 |
+| clamp_at_trip | not run | 3.59 | 9.13 | nA | 2 |
+| clamp_nominal | 4.93 | 2.94 | 6.65 | nA | 5 |
+| clamp_high_at_trip | not run | -1.5 | 13.7 | nA | 2 |
+| clamp_high_nominal | 1.82 | 0.995 | 5.9 | nA | 5 |
 | dead_loop | 0 | 0 | 0 |  | 1 |
 | dead_loop_time | 0 | 0 | 0 |  | 1 |
-| model_delay_limit | 8.32 | 5.99 | 9.81 | ns | 5 |
-| cout1_rise | 37.4 | 34.8 | 40.5 | fF | 5 |
-| cout1_fall | 56.1 | 44 | 70.1 | fF | 5 |
+| model_delay_limit | 8.29 | 6.27 | 10 | ns | 5 |
+| cout1_rise | 76.2 | 68.6 | 85.7 | fF | 5 |
+| cout1_fall | 106 | 83.8 | 126 | fF | 5 |
 
-The 10 mV delay at each corner, and the model beside it:
+The 10 mV delay at each corner, and the model beside it (transistors from the delay_10mv
+bench, model from the model bench, error of the model against the transistors):
 
-| Corner | Rise | Fall | Model rise | Model fall | Model error, worse edge |
-|---|---|---|---|---|---|
-| tt | 7.04 ns | 8.00 ns | 6.54 ns | 8.32 ns | +4.0% |
-| ss_hot | 9.41 ns | 8.61 ns | 8.69 ns | 9.81 ns | +4.2% |
-| ss_cold | 6.79 ns | 8.08 ns | 6.23 ns | 7.92 ns | -1.9% |
-| ff_hot | 8.24 ns | 7.50 ns | 7.53 ns | 8.51 ns | +3.4% |
-| ff_cold | 5.39 ns | 6.41 ns | 4.83 ns | 5.99 ns | -6.7% |
+| Corner | Rise | Fall | Model rise | Model fall | Model error, rise / fall | Model error, worse edge |
+|---|---|---|---|---|---|---|
+| tt | 7.25 ns | 8.70 ns | 7.50 ns | 8.29 ns | +3.5 / -4.8% | -4.8% |
+| ss_hot | 9.68 ns | 9.89 ns | 10.02 ns | 9.48 ns | +3.5 / -4.1% | +1.3% |
+| ss_cold | 7.01 ns | 8.29 ns | 7.11 ns | 7.74 ns | +1.5 / -6.6% | -6.6% |
+| ff_hot | 8.53 ns | 8.93 ns | 8.84 ns | 8.62 ns | +3.6 / -3.6% | -1.1% |
+| ff_cold | 5.61 ns | 6.69 ns | 5.71 ns | 6.27 ns | +1.7 / -6.4% | -6.4% |
 
 ![10 mV delay at each corner](delay_corners.png)
 
-Offset samples at each corner (30 fixed-seed samples, sigma 2.32 to 2.39 mV, mean within
-0.03 mV):
+Out1 is held on either side of the stage-2 trip between decisions, and each edge starts from
+its held level. The cout1 bench reads the levels with 50 mV on each input at 0 V common mode:
+
+| Corner | Low level | Trip | High level | Low level under the trip | High level over the trip |
+|---|---|---|---|---|---|
+| tt | 0.339 V | 0.716 V | 1.132 V | 377 mV | 416 mV |
+| ss_hot | 0.253 V | 0.697 V | 1.033 V | 444 mV | 336 mV |
+| ss_cold | 0.427 V | 0.760 V | 1.159 V | 333 mV | 399 mV |
+| ff_hot | 0.226 V | 0.662 V | 1.000 V | 436 mV | 338 mV |
+| ff_cold | 0.398 V | 0.729 V | 1.116 V | 331 mV | 387 mV |
+
+Offset samples at each corner (30 fixed-seed samples, sigma 1.35 to 1.40 mV, mean 0.05 to
+0.10 mV):
 
 ![Offset samples](offset_samples.png)
 
 Notes:
 
-- The stretch rows (8 ns at 10 mV, 6 mV of offset) are missed after three recorded attempts
-  each, as is the plan's 50 fF budget for C_out1 on the falling edge. Stretch rows gate
-  nothing.
-- One crossing of the corners misses its own row: rise against fall at -0.1 V common mode and
-  ss_hot reads 31.0% against 25% (schematic). A ninth tail unit meets it in a recorded attempt
-  (23.2%) but is not part of this design yet. The design notes hold the attempts, and
-  `signoff/pending` lists each figure.
+- The offset stretch (6 mV) is met. The delay stretch (8 ns) is missed at ss_hot, because
+  the pair's area that buys the offset also loads out1. Buying the delay back would take about
+  47 uA more tail current, 175 uA of supply against the 130 uA budget (design notes, Stretch
+  rows within 130 uA). The falling edge's C_out1 is over the sizing report's 90 fF budget, while
+  the rising edge's is within it. Stretch rows gate nothing, and the two that are missed stand
+  in `signoff/pending` with their figures.
+- Rise against fall of the 10 mV delay is held at 0 V, -0.1 V and +0.1 V common mode by the
+  own rows edge_mismatch, edge_mismatch_cm_low and edge_mismatch_cm_high. The delay row itself
+  is judged at 0 V. The slowest 10 mV edge of the input range is the fall at +0.1 V and
+  ss_hot, 10.93 ns, and at -0.1 V the slowest is the rise at ss_hot, 9.79 ns.
+- The other own rows hold both out1 clamps' current at the stage-2 trip, with and without
+  mismatch (clamp_at_trip, clamp_nominal for the low clamp, clamp_high_at_trip,
+  clamp_high_nominal for the high one), the tester's figures (count_delay_sum,
+  tester_resolution, tester_vs_delay10, ring_transition, see Test mode), a dead loop reading
+  zero (dead_loop, dead_loop_time), the model's own 10 mV delay against 15 ns
+  (model_delay_limit) and the C_out1 budget (cout1_rise, cout1_fall).
+- The own row tail_headroom (saturation margin of a tail unit with the inputs at +0.1 V and
+  out1 held high, at least 0 mV) entered the configuration after this run, so the tables above
+  do not hold it. In the CI run of commit 5e0f1e0 it reads 164 mV at ss_cold (380 mV at tt,
+  485 mV at ff_cold), from the held_levels bench, which also prints out1's held levels against
+  the trip at -0.1, 0 and +0.1 V.
 - The stock flow's figures come from its own reports: worst setup slack 3.72 ns at the slow
   corner (5.40 ns fast) and worst hold slack 0.21 ns at the fast corner (0.68 ns slow), with a
   5% derate, and no routing violation.
+- The crossings of the corners (ss at 1.98 V, ff at 1.62 V and cold, both ends of the input
+  range, passives against transistors) were run by hand outside CI on the revised core. One
+  own row is missed there: at ss, 1.62 V and -40 C with low passives the high tap is 7.73 mV,
+  and the tester's delay at the taps reads 15.04% over the 10 mV bench's rise plus fall,
+  against 15% (tester_vs_delay10). It is listed in `signoff/pending`. The closest of the other
+  figures is rise against fall at ss, 1.98 V and -40 C, 24.7% against 25% (Crossings of the
+  comparator).
 
 ## Test mode
 
 A rising level on `start` runs one test sequence, about 12 us at tt and 14 us at the slow
-corners. The pin gates isolate the
-inputs, a mirrored copy of `iref` feeds a res_high_po ladder, and tap gates put its 10 mV tap
-and ground on the core inputs. A latch swaps the taps after each out edge, about 20 ns later
-(two MIM ramps), so the comparator oscillates with a period of its rising and falling delays
-and the two swap delays. The latch output `ring` toggles once a period and clocks the counter.
+corners. The pin gates isolate the inputs, a mirrored copy of `iref` feeds a res_high_po
+ladder, and tap gates put its 10 mV tap and ground on the core inputs. A latch swaps the taps
+after each out edge, about 20 ns later (two MIM ramps), so the comparator oscillates with a
+period of its rising and falling delays and the two swap delays. The latch output `ring`
+toggles once a period and clocks the counter.
 
 | Phase | Length | What is read |
 |---|---|---|
@@ -216,17 +262,17 @@ The tester turns the two times into the comparator's rise plus fall between the 
     t_rise + t_fall = (loop_time - ring_time) x 20 ns / 100
 
 Each time is exact to one clk cycle, so the figure is exact to 0.4 ns. Over the corners of
-the run named above:
+the run named above (count bench):
 
 | Corner | loop_count | loop_time | ring_time | Delay at the taps | Steps between the taps | 10 mV bench rise + fall | Ratio to the 10 mV bench |
 |---|---|---|---|---|---|---|---|
-| tt | 34 | 291 | 217 | 14.8 ns | 13.9 ns | 15.0 ns | 0.98 |
-| ss_hot | 30 | 334 | 249 | 17.0 ns | 15.8 ns | 18.0 ns | 0.94 |
-| ss_cold | 30 | 336 | 262 | 14.8 ns | 13.7 ns | 14.9 ns | 1.00 |
-| ff_hot | 39 | 256 | 176 | 16.0 ns | 15.0 ns | 15.7 ns | 1.02 |
-| ff_cold | 40 | 252 | 190 | 12.4 ns | 11.7 ns | 11.8 ns | 1.05 |
+| tt | 34 | 295 | 217 | 15.6 ns | 14.6 ns | 15.9 ns | 0.98 |
+| ss_hot | 30 | 339 | 249 | 18.0 ns | 16.4 ns | 19.6 ns | 0.92 |
+| ss_cold | 30 | 339 | 262 | 15.4 ns | 13.9 ns | 15.3 ns | 1.01 |
+| ff_hot | 38 | 263 | 176 | 17.4 ns | 16.3 ns | 17.5 ns | 1.00 |
+| ff_cold | 40 | 255 | 190 | 13.0 ns | 12.3 ns | 12.3 ns | 1.06 |
 
-The resolution is 2.4 to 3.2% of the delay at the taps. The loop count is within 1.9% of the
+The resolution is 2.2 to 3.1% of the delay at the taps. The loop count is within 1.6% of the
 count predicted from the same corner's step and swap delays.
 
 ![Count and delay at the taps at each corner](count_corners.png)
@@ -243,31 +289,53 @@ test means an offset above the tap, not necessarily a part outside the specifica
 
 ## Model
 
-`zcd/model.py` holds the two-stage comparator's step response with each stage's slew limit
-(P. E. Allen, "Lecture 31 - Open-Loop Comparators", the sections on the two-stage comparator's
-linear step response and on the propagation delay of a slewing comparator). Each stage starts
-from the level that out1's clamps hold, and rise and fall are computed apart. Its parameters
-(A1, A2, gm and gds, the large-signal C_out1 of each edge, slew currents, held and trip
-levels, input lag, stage-2 and inverter times, Miller charge of M6) are measured by the model
-bench at the same corner, with the drawn blocks extracted.
+`zcd/model.py` holds the two-stage comparator's exact two-pole step response with each
+stage's slew limit (P. E. Allen, "Lecture 31 - Open-Loop Comparators", the sections on the
+two-stage comparator's linear step response and on the propagation delay of a slewing
+comparator). Out1 starts from the level that its clamps hold, and C_out1 and the current that
+stage 1 sources are taken at each point of the edge from there to the trip, so rise and fall
+are computed apart. The parameters (A1, A2, gm and gds, C_out1 and stage 1's current at 21
+points of each edge, the held levels and the trip, input lag, C_out2, M6's peak current and
+Miller charge, and the inverter's delay against its input slope) are measured by the model
+bench (`zcd/model_bench.py`) at the same corner, with the drawn blocks extracted. The model's
+10 mV delays and their errors are in the delay table under Characteristics.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| A1 | 35.0 dB | 31.7 dB | 37.1 dB | 30.1 dB | 36.2 dB |
-| A2 | 40.4 dB | 38.4 dB | 40.8 dB | 38.4 dB | 41.7 dB |
-| C_out1, rise / fall | 37.4 / 56.1 fF | 40.5 / 70.1 fF | 38.1 / 53.5 fF | 39.1 / 65.7 fF | 34.8 / 44.0 fF |
-| tau1, rise / fall | 6.40 / 9.16 ns | 6.14 / 9.78 ns | 7.24 / 9.83 ns | 4.84 / 7.42 ns | 5.36 / 6.47 ns |
-| Model 10 mV delay, worse edge | 8.32 ns | 9.81 ns | 7.92 ns | 8.51 ns | 5.99 ns |
-| Error against the transistors | +4.0% | +4.2% | -1.9% | +3.4% | -6.7% |
-| Offset sigma, pair / mirror / total | 1.66 / 1.57 / 2.28 mV | 1.66 / 1.63 / 2.32 mV | 1.66 / 1.53 / 2.26 mV | 1.66 / 1.65 / 2.34 mV | 1.66 / 1.51 / 2.24 mV |
-| Offset bench sigma (30 samples) | 2.35 mV | 2.38 mV | 2.33 mV | 2.39 mV | 2.32 mV |
-| Input-referred noise (estimate from .noise) | 84 uV | 111 uV | 69 uV | 122 uV | 71 uV |
+| A1 | 37.5 dB | 34.8 dB | 38.9 dB | 34.4 dB | 38.6 dB |
+| A2 | 41.4 dB | 40.1 dB | 41.5 dB | 40.0 dB | 42.2 dB |
+| C_out1 at the trip, rise / fall | 100 / 120 fF | 105 / 123 fF | 103 / 122 fF | 100 / 119 fF | 97 / 117 fF |
+| tau1, rise / fall | 11.7 / 14.0 ns | 11.0 / 13.0 ns | 12.6 / 14.9 ns | 9.9 / 11.8 ns | 10.5 / 12.6 ns |
+| Stage-1 slew rate, rise / fall | 0.87 / 0.72 V/ns | 0.81 / 0.69 V/ns | 0.79 / 0.67 V/ns | 0.86 / 0.72 V/ns | 0.92 / 0.76 V/ns |
+| tau2, rise / fall | 23.3 / 17.4 ns | 26.2 / 19.1 ns | 21.8 / 16.3 ns | 24.4 / 17.5 ns | 20.0 / 15.3 ns |
+| Offset sigma, pair / mirror / total | 1.20 / 1.07 / 1.60 mV | 1.20 / 1.11 / 1.64 mV | 1.20 / 1.04 / 1.58 mV | 1.20 / 1.12 / 1.64 mV | 1.20 / 1.02 / 1.57 mV |
+| Offset bench sigma (30 samples) | 1.37 mV | 1.40 mV | 1.36 mV | 1.40 mV | 1.35 mV |
+| Input-referred noise (estimate from .noise) | 61 uV | 79 uV | 51 uV | 80 uV | 52 uV |
 
-The model's agreement at 10 mV is the locked row at tt. Against overdrive, from
-`tables/overdrive.csv` (`make overdrive`, outside CI), the model's worse edge is within 15% of
-the transistors from 5 to 100 mV at tt and ss_hot. The model is fast at high overdrive,
-because it takes the average C_out1 over the swing rather than the larger capacitance near the
-trip.
+C_out1 from the held level to the trip is the cout1 row's figure at each corner. The model's
+offset sigma is 16 to 17% above the offset bench's, so the decision risk below errs on the
+safe side.
+
+Against overdrive, from `tables/overdrive.csv` (`make overdrive`, outside CI, on the same
+design), the two edges behave differently. Each figure is the model's error against the
+transistors, negative where the model is fast:
+
+| Input | tt rise | tt fall | ss_hot rise | ss_hot fall |
+|---|---|---|---|---|
+| step 5 mV | +7.8% | -0.6% | +7.0% | +0.8% |
+| step 10 mV | +3.5% | -4.8% | +3.5% | -4.1% |
+| step 20 mV | -3.3% | -7.5% | -2.3% | -6.2% |
+| step 50 mV | -13.6% | -10.5% | -12.0% | -8.9% |
+| step 100 mV | -20.1% | -11.9% | -19.4% | -10.5% |
+| ramp 0.5 A/us | -6.6% | -10.3% | -2.1% | +3.9% |
+| ramp 5 A/us | +0.5% | +3.1% | 0.0% | +12.6% |
+
+The falling edge is within 12% of the transistors on every step from 5 to 100 mV at both
+corners, and within 13% on the ramps. The rising edge is within 8% from 5 to 20 mV but reads
+12 to 20% short at 50 and 100 mV. There out1 first dips and waits while the tail and mirror
+recover from the low clamp, which the model leaves out (Design review, Review of the
+signed-off design). The worse edge, which the model_delay row compares at 10 mV, is within
+12% on every input.
 
 ![Delay against overdrive, model and transistors](delay_overdrive.png)
 
@@ -286,33 +354,35 @@ noise are taken as one normal spread.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| Decision after zero, 0.5 A/us, no offset | 24.2 ns | 28.1 ns | 24.8 ns | 25.1 ns | 20.5 ns |
-| Decision after zero, 5 A/us, no offset | 15.0 ns | 17.5 ns | 15.0 ns | 14.8 ns | 11.8 ns |
-| Wrong, 0.5 A/us | 0.40 | 0.38 | 0.39 | 0.39 | 0.41 |
-| Late, 0.5 A/us | 0.027 | 0.032 | 0.026 | 0.031 | 0.023 |
-| Wrong, 5 A/us | 0.051 | 0.030 | 0.049 | 0.057 | 0.094 |
-| Late, 5 A/us | 0.29 | 0.40 | 0.29 | 0.29 | 0.18 |
-| Current past zero at the decision, 5 A/us, no offset | 75 mA | 88 mA | 75 mA | 74 mA | 59 mA |
-| The same at +3 sigma of offset | 212 mA | 227 mA | 210 mA | 214 mA | 193 mA |
+| Decision after zero, 0.5 A/us, no offset | 24.3 ns | 28.1 ns | 24.8 ns | 25.0 ns | 20.5 ns |
+| Decision after zero, 5 A/us, no offset | 16.3 ns | 18.8 ns | 15.5 ns | 16.9 ns | 12.6 ns |
+| Wrong, 0.5 A/us | 0.35 | 0.33 | 0.35 | 0.35 | 0.37 |
+| Late, 0.5 A/us | 0.0031 | 0.0043 | 0.0029 | 0.0038 | 0.0021 |
+| Wrong, 5 A/us | 0.0056 | 0.0021 | 0.0072 | 0.0049 | 0.023 |
+| Late, 5 A/us | 0.28 | 0.42 | 0.24 | 0.32 | 0.12 |
+| Current past zero at the decision, 5 A/us, no offset | 81 mA | 94 mA | 78 mA | 85 mA | 63 mA |
+| The same at +3 sigma of offset | 178 mA | 192 mA | 173 mA | 183 mA | 157 mA |
 
-Without trim the offset dominates. On slow ramps about 40% of parts decide before the zero
-crossing, by up to 3 sigma of offset (about 7 mV, or 140 mA through 50 mOhm), and on fast
-ramps the delay and the offset together carry the current up to about 0.2 A past zero at
-3 sigma. A converter that needs a tighter bound must add a deliberate offset or trim, which
-this IP does not have.
+Without trim the offset dominates. On slow ramps about a third of parts decide before the zero
+crossing, by up to 3 sigma of offset (4.7 to 4.9 mV from the model's sigma, or 94 to 98 mA
+through 50 mOhm), and on fast ramps the delay and the offset together carry the current up
+to about 0.19 A past zero at 3 sigma. A converter that needs a tighter bound must add a
+deliberate offset or trim, which this IP does not have.
 
 ## Layout
 
 Stage 1, stage 2 and the bias bank are drawn by one Magic script each on the kit's device
-generators, and pass DRC and LVS in their own sign-off configurations. Stage 1's input pair is
-interdigitated and cross-coupled over two rows (common centroid) with dummies at the row ends,
-its tail and replica sources are unit arrays, and every block sits in its guard rings. The
-test logic is placed and routed by the kit's stock OpenROAD flow.
+generators, and pass DRC in both of the kit's decks and LVS in their own sign-off
+configurations. Stage 1's input pair is interdigitated and cross-coupled over two rows (common
+centroid) with a dummy finger at each row end, its tail and replica sources are unit arrays,
+and every block sits in its guard rings. Stage 1 holds the pair, the eighteen tail units, the
+mirror and both clamp replicas, and is the largest of the drawn blocks. The test logic is
+placed and routed by the kit's stock OpenROAD flow.
 
 | Block | Area | Picture |
 |---|---|---|
-| stage1 | 840 um2 | ![stage 1](layout_stage1.png) |
-| stage2 | 107 um2 | ![stage 2](layout_stage2.png) |
+| stage1 | 1628 um2 | ![stage 1](layout_stage1.png) |
+| stage2 | 116 um2 | ![stage 2](layout_stage2.png) |
 | bias_bank | 164 um2 | ![bias bank](layout_bias_bank.png) |
 | zcd_test | 12,162 um2 core (die 114 um square, 437 cells) | ![test logic](layout_zcd_test.png) |
 
@@ -326,12 +396,12 @@ test logic is placed and routed by the kit's stock OpenROAD flow.
 - Offset trim (none exists) and programmable hysteresis.
 - The flow's GDS of the test logic is not checked by DRC and LVS in sign-off; its routing
   violations and slack come from the flow's own reports.
-- The crossings of the corners (doc/crossings.rst) were run on the schematic with the first
-  test logic. The count and function benches of the present logic were not rerun there.
+- The crossings of the corners were run by hand and are not part of sign-off.
 - The model's delay against overdrive was run at tt and ss_hot only.
 
 ## Plots and their sources
 
 The plots are made by `make plots` (`python3 -m zcd.plots build/signoff/zcd tables/overdrive.csv
 --out doc`) from the sign-off run named above and from `tables/overdrive.csv`, which
-`make overdrive` writes from model bench runs at tt and ss_hot.
+`make overdrive` writes from model bench runs at tt and ss_hot. The layout pictures are made by
+`make layout-png` from the same GDS that the run extracted.
