@@ -2,8 +2,8 @@
 .subckt stage1 vdd vss inp inn pbias out1
 
 * TAIL
-* Eighteen PMOS units at 5 uA give 90 uA, so the 10 mV edge moves out1 about twice as fast
-* as with 40 uA and the pair's larger area costs no delay
+* Eighteen PMOS units at 5 uA give 90 uA, which wins back most of the 10 mV delay that the
+* pair's larger area costs
 XM5A tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XM5B tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XM5C tail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -31,8 +31,8 @@ XM1 n1 inp tail vdd sky130_fd_pr__pfet_01v8 W=80 L=0.6 nf=16 ad=11.6 as=13 pd=84
 XM2 out1 inn tail vdd sky130_fd_pr__pfet_01v8 W=80 L=0.6 nf=16 ad=11.6 as=13 pd=84.6 ps=95.2
 
 * MIRROR LOAD
-* 2.5 uA/um at L = 1, weaker inversion than the pair's balance needs, so the stage-2 trip sits
-* low under M2's ceiling at -0.1 V common mode. W*L = 18 um2 for matching.
+* 2.5 uA/um at L = 1 rather than 3.3, so V_GS3 and with it the stage-2 trip sit lower under
+* M2's ceiling at -0.1 V common mode. W*L = 18 um2 for matching.
 XM3 n1 n1 vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7
 XM4 out1 n1 vss vss sky130_fd_pr__nfet_01v8 W=18 L=1 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7
 
@@ -52,8 +52,9 @@ XMC tail clamp_gate out1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.5 nf=1 ad=0.87 
 * HIGH CLAMP REPLICA
 * MRH sets high_ref in strong inversion. At L = 6.75 rather than 3 out1 is held nearer the trip
 * at the cold corners and the clamp leaks less at the hot ones. MNS mirrors MR, 2.5 uA
-* through MPR. MPR at twice MCP's width keeps what MCP and its copy through M4 draw at the
-* trip near 5 nA at ff_hot, while out1 is held about 0.4 V over the trip when cold.
+* through MPR. MPR at 4/3 of MCP's width and far under its held current density keeps what
+* MCP and its copy through M4 draw at the trip near 6 nA at ff_hot, while out1 is held about
+* 0.4 V over the trip when cold.
 XMPU high_ref pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMRH high_ref high_ref vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=6.75 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPR high_gate high_gate high_ref vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
