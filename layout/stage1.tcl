@@ -305,8 +305,9 @@ via2 $x_inn $inn_bottom
 trunk $x_inn $inn_bottom $inn_top
 
 # HIGH CLAMP ROW
-# MCP beside the bottom pair row, then MPR, with all twelve gates on the high_gate bar above.
-# MCP's even strips are n1 and its odd strips out1, each on the bottom row's line of its net. MPR's odd strips rise to the bar and its even strips drop to the high_ref bar.
+# MCP beside the bottom pair row, then MPR, with all fourteen gates on the high_gate bar
+# above. MCP's even strips are n1 and its odd strips out1, each on the bottom row's line of its
+# net. MPR's odd strips rise to the bar and its even strips drop to the high_ref bar.
 set high_bottom [expr {$y_high - 2.18}]
 set high_top [expr {$y_high + 1.82}]
 set high_gate_bar [list [expr {$y_high + 2.025}] [expr {$y_high + 2.255}]]
