@@ -20,7 +20,8 @@ $(VVP): $(RTL)
 
 # LAYOUT
 # One Magic script a drawn block, run in a folder of its own so that device cells never mix
-DRAWN := stage1 stage2 bias_bank
+LEAVES := stage1 stage2 bias_bank output_inv test_ladder pin_gates swap_path
+DRAWN := $(LEAVES) comparator zcd
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -32,6 +33,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
 	test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; echo "no GDS written for $*" >&2; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# A parent reads its children's GDS from the folder above its own
+build/layout/comparator.gds: build/layout/stage1.gds build/layout/stage2.gds build/layout/output_inv.gds
+build/layout/zcd.gds: build/layout/comparator.gds build/layout/bias_bank.gds build/layout/pin_gates.gds build/layout/swap_path.gds build/layout/test_ladder.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/render.py --out doc $(DRAWN:%=build/layout/%.gds)

@@ -16,8 +16,6 @@ VZERO zero 0 0
 X1 vdd vss inp inn pbias out1 stage1
 X2 vdd vss out1 pbias out2 stage2
 X3 vdd vss out2 out output_inv
-CWO1 out1 vss 0.2f
-CWO2 out2 vss 0.5f
 XL16 out vss vss vdd vdd load16 sky130_fd_sc_hd__inv_16
 XL8 out vss vss vdd vdd load8 sky130_fd_sc_hd__inv_8
 .ends stage_copy

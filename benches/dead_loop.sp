@@ -1,6 +1,11 @@
 * dead_loop: one test sequence with the comparator's offset at twice the tap
-.include dead_comparator.inc
+.include ../spice/comparator.sp
 .include whole_circuit.inc
+
+* OFFSET
+* A bench current drawn from out1 stands for an input offset of twice the high tap (gm1 of
+* about 650 uS at tt times 20 mV), so the loop must stay dead and read zero.
+IOFFSET xdut.xcmp.out1 0 13u
 
 * PINS AND START
 VSP srcp 0 -25m

@@ -7,6 +7,7 @@ XMIP test_mode_b test_mode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad
 
 * REFERENCE COPY
 * Two PMOS units give 10 uA. The switch sits at the drain so the copy's gate never moves.
+* The layout flanks the units with a dummy each side, all terminals at vdd, which LVS drops.
 XMCA copy pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMCB copy pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMSW tap_high test_mode_b copy vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -14,10 +15,7 @@ XMSW tap_high test_mode_b copy vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.
 * LADDER
 * Two 1.41 um legs of 2 kOhm in parallel give 1 kOhm, so 10 mV at 10 uA. The body is
 * 227 Ohm/um, so at L = 7.6 the heads are about 15% of each leg and spread little over
-* the res corners.
+* the res corners. A dummy leg shorted to vss flanks the pair in the layout; LVS drops it.
 XRA tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=7.6
 XRB tap_high vss vss sky130_fd_pr__res_high_po_1p41 L=7.6
-
-* WIRE LOAD
-CWT tap_high vss 4f
 .ends test_ladder

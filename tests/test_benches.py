@@ -18,17 +18,19 @@ def comparator(root):
     return elements(bodies((root / "spice/comparator.sp").read_text())["comparator"])
 
 
-# Benches that need out1 as a net of their own rebuild the comparator around it, so they must
-# carry every instance and wire estimate of spice/comparator.sp unchanged.
-@pytest.mark.parametrize("bench, subckt", [("benches/dead_comparator.inc", "comparator"), ("benches/cout1.sp", "stage_copy")])
-def test_bench_copies_of_the_comparator(root, comparator, bench, subckt):
-    copy = elements(bodies((root / bench).read_text())[subckt])
+# The C_out1 bench drives copies of the comparator with out1 as a net of its own, so each copy
+# must carry every instance of spice/comparator.sp unchanged.
+def test_cout1_copies_the_comparator(root, comparator):
+    copy = elements(bodies((root / "benches/cout1.sp").read_text())["stage_copy"])
 
     missing = [" ".join(line) for line in comparator if line not in copy]
-    assert not missing, f"{bench} lacks {missing}"
+    assert not missing, f"benches/cout1.sp lacks {missing}"
 
 
-def test_dead_comparator_adds_only_the_offset_current(root, comparator):
-    copy = elements(bodies((root / "benches/dead_comparator.inc").read_text())["comparator"])
+# The dead loop's offset is one bench current on the top's own out1, so it runs on the whole
+# extraction and leaves the comparator untouched.
+def test_dead_loop_draws_its_offset_from_out1(root):
+    lines = [line.split() for line in (root / "benches/dead_loop.sp").read_text().splitlines()]
 
-    assert [line for line in copy if line not in comparator] == [["IOFFSET", "out1", "vss", "{ioffset}"]]
+    assert ["IOFFSET", "xdut.xcmp.out1", "0", "13u"] in lines
+    assert not any(line and line[0].lower() == ".subckt" for line in lines)

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from zcd.deck import ROOT, DeckError, expand, run, signoff_files
+from zcd.deck import ROOT, DeckError, cell_names, compose, run, signoff_files
 from zcd.delay import DelayError, measure_edges, measure_file, worst_delays
 from zcd.function import PERIODS, FunctionError, clock_period, loop_window, mode_phases
 from zcd.readout import ReadoutError, decode_sdo
@@ -155,15 +155,16 @@ def main(argv=None):
             raise CountError("SIGNOFF_VDD is not set")
         header, netlist, folder = signoff_files()
         top = f"* count\n.include {header}\n.include {netlist}\n"
+        cells = cell_names(netlist)
 
-        run(top + expand(ROOT / "benches/count_sequence.inc", folder) + ".end\n", folder, "sequence")
+        run(compose(top, ROOT / "benches/count_sequence.inc", folder, cells), folder, "sequence")
         figures = loop_figures(folder / "sequence.txt", vdd)
 
         taps = f".param tap_high={figures['tap_high_mv'] * 1e-3:.6g} tap_low={figures['tap_low_mv'] * 1e-3:.6g}\n"
-        run(top + taps + expand(ROOT / "benches/count_step.inc", folder) + ".end\n", folder, "step")
+        run(compose(top + taps, ROOT / "benches/count_step.inc", folder, cells), folder, "step")
         figures |= step_figures(folder / "step.txt", vdd)
 
-        run(top + ".param od=10m cm=0\n" + expand(ROOT / "benches/delay_step.inc", folder) + ".end\n", folder, "delay")
+        run(compose(top + ".param od=10m cm=0\n", ROOT / "benches/delay_step.inc", folder, cells), folder, "delay")
         figures |= delay10_figures(folder / "delay.txt", vdd)
         figures |= predict(figures)
     except (DeckError, WaveformError, ReadoutError, FunctionError, DelayError, CountError) as error:

@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from zcd.waveform import flat_probe
+
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I | re.M)
 COSIM_PATH = re.compile(r'(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)(")')
@@ -61,3 +63,37 @@ def run(deck_text, folder, name):
     if done.returncode != 0 or errors:
         raise DeckError(f"ngspice failed on {deck}: {errors[0] if errors else f'exit code {done.returncode}'}")
     return log.read_text()
+
+
+class NetlistCells(frozenset):
+    """The netlist's cell names, and whether its zcd is one flat extraction."""
+    flat = False
+
+
+def cell_names(netlist):
+    text = Path(netlist).read_text()
+    cells = NetlistCells(match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.I | re.M))
+    top = re.search(r"^\.subckt\s+zcd\b.*?^\.ends", text, re.I | re.M | re.S)
+    cells.flat = bool(top) and not re.search(r"\scomparator\s*$", top[0], re.I | re.M)
+    return cells
+
+
+def compose(top, path, folder, cells, tail="", control=True):
+    """A deck of the project with its own copies of the netlist's cells left out, as sign-off
+    does for a plain deck, and the extra lines put before its end. Without control, the deck's
+    own control blocks are left out too."""
+    lines, skipping, in_control = [], False, False
+    for line in expand(path, folder).splitlines():
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if start and start[1].lower() in cells:
+            skipping = True
+        if not control and re.match(r"\s*\.control\b", line, re.I):
+            in_control = True
+        if not skipping and not in_control and not re.fullmatch(r"\s*\.end\s*", line, re.I):
+            lines.append(line)
+        if skipping and re.match(r"\s*\.ends\b", line, re.I):
+            skipping = False
+        if in_control and re.match(r"\s*\.endc\b", line, re.I):
+            in_control = False
+    deck = top + "\n".join(lines) + "\n" + tail + ".end\n"
+    return flat_probe(deck) if getattr(cells, "flat", False) else deck

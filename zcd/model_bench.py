@@ -9,7 +9,7 @@ import numpy as np
 
 from zcd.cout1 import Cout1Error, average, read_sweep
 from zcd.cout1 import measure as measure_cout1
-from zcd.deck import ROOT, DeckError, expand, run, signoff_files
+from zcd.deck import ROOT, DeckError, cell_names, compose, expand, run, signoff_files
 from zcd.delay import DelayError, find_steps, measure_edges, worst_delays
 from zcd.model import (CURRENT_RAMPS, EDGE_POINTS, EDGES, INVERTER_HALF_TIMES, OVERDRIVE, OVERDRIVES, SWITCH_RESISTANCE,
                        ModelError, edge_names, inverter_name, model_figures, ramp_delay, read_parameters, show, step_delay,
@@ -52,30 +52,6 @@ end
 
 
 # DECKS
-
-def cell_names(netlist):
-    return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
-
-
-def compose(top, path, folder, cells, tail="", control=True):
-    """A deck of the project with its own copies of the netlist's cells left out, as sign-off
-    does for a plain deck, and the extra lines put before its end. Without control, the deck's
-    own control blocks are left out too."""
-    lines, skipping, in_control = [], False, False
-    for line in expand(path, folder).splitlines():
-        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
-        if start and start[1].lower() in cells:
-            skipping = True
-        if not control and re.match(r"\s*\.control\b", line, re.I):
-            in_control = True
-        if not skipping and not in_control and not re.fullmatch(r"\s*\.end\s*", line, re.I):
-            lines.append(line)
-        if skipping and re.match(r"\s*\.ends\b", line, re.I):
-            skipping = False
-        if in_control and re.match(r"\s*\.endc\b", line, re.I):
-            in_control = False
-    return top + "\n".join(lines) + "\n" + tail + ".end\n"
-
 
 # MEASUREMENTS
 

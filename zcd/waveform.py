@@ -1,7 +1,16 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
+
+# A probe inside an extracted top, such as v(xdut.xcmp.x1.n1), is written under its flat
+# name v(xdut.xcmp_x1_n1), because the top's extraction is one cell
+INNER_PATH = re.compile(r"\b(x\w+)\.((?:x\w+\.)+\w+)")
+
+
+def flat_probe(name):
+    return INNER_PATH.sub(lambda match: f"{match[1]}.{match[2].replace('.', '_')}", name)
 
 
 class WaveformError(Exception):
@@ -20,8 +29,8 @@ class Waveform:
         if name in self._columns:
             return self._columns[name]
 
-        # Accept "out" or "V(OUT)" for ngspice's "v(out)"
-        wanted = {name.lower(), f"v({name.lower()})"}
+        # Accept "out" or "V(OUT)" for ngspice's "v(out)", and an inner probe's flat name
+        wanted = {name.lower(), f"v({name.lower()})", flat_probe(name.lower())}
         matches = [column for column in self.names if column.lower() in wanted]
         if len(matches) == 1:
             return self._columns[matches[0]]
