@@ -7,7 +7,7 @@ CONFIG := signoff/zcd.toml
 RTL := rtl/zcd_test.sv rtl/zcd_test_control.sv rtl/zcd_ring_counter.sv
 VVP := build/rtl/zcd_test.vvp
 
-.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench logic-reset flow overdrive plots
+.PHONY: all rtl layout layout-png tables setup function test pytest signoff clean logic-bench logic-reset flow overdrive plots macro macro-netlist views
 
 all: rtl layout
 
@@ -38,8 +38,18 @@ build/layout/%.gds: layout/%.tcl
 build/layout/comparator.gds: build/layout/stage1.gds build/layout/stage2.gds build/layout/output_inv.gds
 build/layout/zcd.gds: build/layout/comparator.gds build/layout/bias_bank.gds build/layout/pin_gates.gds build/layout/swap_path.gds build/layout/test_ladder.gds
 
+# VIEWS FOR AN INTEGRATOR
+# The macro's GDS and LEF (build/layout/zcd.gds, build/layout/zcd/zcd.lef), its extracted
+# netlist (build/extracted/zcd.spice), and the logic's GDS and netlist from the stock flow
+macro: build/layout/zcd.gds
+
+macro-netlist: build/layout/zcd.gds
+	$(SIGNOFF) extract signoff/top.toml zcd
+
+views: macro macro-netlist flow
+
 layout-png: layout
-	$(PYTHON_EXE) layout/render.py --out doc $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/render.py --out doc $(LEAVES:%=build/layout/%.gds) build/layout/zcd.gds
 
 # SIZING TABLES
 tables:

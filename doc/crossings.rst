@@ -217,6 +217,35 @@ runs at (count_delay_sum holds it at 10.49 %), so the miss is in how well the ta
 the specification's 10 mV reads a dead loop there, as the test intends for an offset above its
 overdrive.
 
+Test sequence on the extracted macro
+------------------------------------
+
+With the whole IP drawn, the function and count benches were run again at the three supply and
+temperature crossings on the macro's flat extraction (the pin gates, swap path, ladder and
+output inverter drawn, and every wire between the blocks extracted), on the design of commit
+75572ce, with
+
+::
+
+    signoff sim crossings/crossings.toml BENCH --corner CORNER -j 1 --out build/crossings5/BENCH.CORNER
+
+The function bench gave four decisions with no error at each corner, and the words from
+``sdo`` matched the loop and ring periods timed from the waveforms to a cycle.
+
+=============== ======== ======= ========= ===== ===== ===== ========= =============== =============== ============
+Corner          Tap (mV) Swap up Swap down Loop  Loop  Ring  error_pct delay_sum_error tester_vs       Function
+                         (ns)    (ns)      count time  time            _pct            _delay10_pct    errors
+=============== ======== ======= ========= ===== ===== ===== ========= =============== =============== ============
+ss_1v98_cold    10.86    25.30   26.64     31    326   254   0.69      10.54           -1.75           0
+ss_1v98_hot     11.98    27.47   29.01     27    367   277   -1.69     10.10           -8.68           0
+ff_1v62_cold    7.95     17.55   18.65     40    250   175   -0.12     9.17            12.30           0
+=============== ======== ======= ========= ===== ===== ===== ========= =============== =============== ============
+
+Every figure holds its limit (15 % for each of the three percentages). Against the runs
+above, where the swap path, the pin gates and the ladder were schematics, the swaps moved by
+-1.0 to +0.6 ns and the taps by at most 0.4 mV. The tester's figure against the 10 mV bench
+comes closest to its limit at ff_1v62_cold (12.30 %), where the tap is lowest.
+
 Input pair at its real V_SB
 ---------------------------
 

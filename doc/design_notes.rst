@@ -592,3 +592,87 @@ comparator).
 - Not yet fixed. The case is listed in ``signoff/pending``. A tap that follows the resistor
   corner, for example a copy current set by a resistor of the same kind, is the first thing to
   try.
+
+Output inverter placed by its bounding box
+------------------------------------------
+
+The first output inverter failed DRC on diffusion and metal1 spacing, and LVS left its PMOS
+source open.
+
+- Cause: the devices were moved by their generated cells' bounding boxes, which are not
+  symmetric about the device origin, so the NMOS landed 0.125 um off its strips.
+- Fix: each device is placed by its origin with ``getcell``, as the stage-2 script does.
+
+Ladder inverter beside the precision resistors
+----------------------------------------------
+
+Magic's deck flagged the ladder's test_mode inverter (rpm.3, rpm.6 and nsd.5a: N+ diffusion
+at least 0.525 um from a precision resistor), where KLayout's deck passed it.
+
+- Cause: the inverter's NMOS sat 0.3 um from the res_high_po region.
+- Fix: the inverter column moved east until its N+ cleared the resistor by 0.525 um.
+
+Swap path under and beside its MIMs
+-----------------------------------
+
+The first swap path floorplan put the ramp devices under the MIM ramps, and DRC failed in
+several places once they moved out.
+
+- Cause: the KLayout deck's capm.10 refuses any n-well, diffusion, poly, li or metal1 edge
+  inside capm. Moving out showed three more: the gate row's p-tap ring was 0.08 um from the
+  standard cells' p implant (psdm.1 needs 0.38 um), the top-plate islands sat 0.3 um from the
+  wide bottom plate and its contact strip (met3.3d and met4.5b need 0.4 um), and via pads
+  0.32 um across on 0.26 um wires broke metal2 spacing at the 0.42 um pin pitch.
+- Fix: the ramp devices stand beside the MIMs, which set the block's height with capm clear of
+  both rails. The ring clears the cells by 0.38 um, the islands sit 0.4 um off, and each pad
+  runs along its own wire.
+
+Pin gates' lower half unflipped
+-------------------------------
+
+The first pin gates tied inn, tap_high, ctl_a_b, ctl_b_b and inn_core to the substrate in LVS.
+
+- Cause: the inn half was placed without its flip, so its gate contacts faced away from the
+  control band and its straps landed on the p-tap bar.
+- Fix: the flip is passed to the placement. A 0.2 um metal1 strip on the ring's top side also
+  broke the mcon enclosure, and is now 0.3 um.
+
+Stage 2 off vdd in the first comparator cell
+--------------------------------------------
+
+The first drawn comparator failed LVS with an unmatched well net (one pfet body and one
+source or drain) on stage 2.
+
+- Cause: stage 2's vdd rail was to reach stage 1's rail through a strap at the cell's east
+  side, which only the output inverter's rail would have met.
+- Fix: the strap rises from stage 2's rail up stage 1's east side, where it meets stage 1's
+  rail directly.
+
+Inner probes on the extracted top
+---------------------------------
+
+With the whole macro extracted as one cell, decks that signoff runs itself kept their
+hierarchical probes (``v(xdut.xcmp.x1.tail)``), but the decks that the model and count
+commands write did not.
+
+- Cause: signoff renames a flat extraction's nets after the schematic (``xcmp/x1/tail``
+  becomes ``xcmp_x1_tail``) and rewrites the probes and node references of its own decks; a
+  command's decks are the command's. The count decks also carried their own zcd, which the
+  netlist now defines as well.
+- Fix: ``zcd/deck.py`` leaves the netlist's cells out of every command deck and writes a probe
+  inside zcd under its flat name when zcd is one extraction, and the waveform reader accepts
+  either name. The dead loop now draws its offset current from the top's own out1 by a node
+  reference, so it runs on the whole extraction instead of a redefined comparator.
+
+Stage 2's width in the drawn parents
+------------------------------------
+
+The first whole sign-off with the top drawn missed the m6_long fault: no model row could run,
+because the patched macro could not be extracted (vdd shorted to vss, iref and out).
+
+- Cause: the comparator script placed the output inverter at stage 2's drawn width, and the
+  macro script placed the bias bank and out's riser at the comparator's, both as constants.
+  The fault draws M6 four times wider, so stage 2 ran into the inverter.
+- Fix: both scripts read each child's east edge from the placed cell and place what follows
+  from it, so a wider stage 2 moves the inverter, out's riser and the bias bank east. The
+  patched macro passes DRC and LVS, and the fault is caught by model_delay_limit.

@@ -360,8 +360,8 @@ threshold step.
 Review of the plan for steps 4 to 6
 -----------------------------------
 
-W1, W2 and W5 are closed with step 4, W2 with the delay stretch listed. W3 waits for the
-drawing of the whole IP and W4 for the threshold step.
+W1, W2 and W5 are closed with step 4, W2 with the delay stretch listed, and W3 with the
+drawing of the whole IP. W4 waits for the threshold step.
 
 .. list-table::
    :header-rows: 1
@@ -396,9 +396,15 @@ drawing of the whole IP and W4 for the threshold step.
    * - W3
      - A flat extraction of the whole top breaks the benches that reach inside it.
      - medium
-     - Leaf-level decks for the dead loop, clamp and cout1; faults moved with their netlists.
-     - The first whole sign-off run with the top drawn
-     - Waiting for the drawing of the whole IP.
+     - signoff renames the top's flat nets after the schematic and rewrites probes and node
+       references in its own decks, so the dead loop draws its offset current from the top's
+       own out1 and runs on the whole extraction. The clamp and C_out1 benches drive copies of
+       stage 1 with out1 forced and stay on the leaves' extractions, which stay listed beside
+       the top. The command benches write inner probes under their flat names. The
+       swap_polarity fault now patches the pin gates' schematic and layout script alike, and
+       m6_long reaches the top through stage 2's GDS.
+     - The whole sign-off run with the top drawn, faults included (README, Results)
+     - Every row that instances zcd ran on the whole extraction; four of four faults caught.
    * - W4
      - Switched threshold units kick out1 when a code changes, and in test mode a threshold
        or hysteresis can kill the loop.
@@ -413,3 +419,15 @@ drawing of the whole IP and W4 for the threshold step.
      - A CPU line per bench in the README; the cuts of V5.
      - ``/usr/bin/time -v`` on a clean clone
      - As in the README.
+
+The same review left the drawn top's coupling unchecked: with the select gated by ring_mode
+alone, sel_out and delay_in toggled with out in normal mode, and about 0.25 fF from such a
+wire beside out1 would be enough for a double edge on a slow ramp. The select is now gated by
+test_mode as well, so in normal mode out drives one gate of the swap path and nothing behind
+it switches. The swap path's own bench reads at most 16.9 mV of swing on delay_in from out's
+100 ps edge through that gate (ss_hot) and under 0.7 mV on the ramps. In the extracted macro
+(``signoff extract signoff/top.toml zcd``) out1 couples to no switching net but out2
+(0.26 fF, stage 2's own drain): nothing of out, ring, the controls or the swap path runs
+beside it, because out1 stays inside the abutted stages. The inputs see each control line
+through at most 0.07 fF, the same on inp_core and inn_core. The vss drop at the taps and the
+logic's timing were not part of this step.

@@ -33,20 +33,24 @@ proc put {cell name x y} {
 # FLOORPLAN
 # Stage 2 abuts stage 1, so out1 and pbias meet pin to pin and out1 has no wire of its own.
 # The output inverter has stage 2's height and rails, one um further east.
+proc east_edge {name} {
+    select cell $name
+    set x [magic::i2u [lindex [box values] 2]]
+    select clear
+    return $x
+}
+
 set stage1_width 42.5
 set stage1_height 38.315
-set stage2_width 8.51
-set stage2_height 13.585
 set gap 1.0
 set x2 $stage1_width
-set x3 [expr {$x2 + $stage2_width + $gap}]
 
 put stage1 x1 0 0
 put stage2 x2 $x2 0
+set stage2_width [expr {[east_edge x2] - $x2}]
+set x3 [expr {$x2 + $stage2_width + $gap}]
 put output_inv x3 $x3 0
-select cell x3
-set width [magic::i2u [lindex [box values] 2]]
-select clear
+set width [east_edge x3]
 
 # RAILS
 # vss meets along the bottom. Stage 2 and the inverter take vdd from stage 1's rail

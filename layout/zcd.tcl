@@ -62,7 +62,6 @@ proc put {cell name x y} {
 # corner, where iref enters from the east edge.
 set input_axis 23.88              ;# midway between stage 1's inp and inn pins
 set comparator_top 38.315
-set comparator_east 54.42
 set pin_width 16.2
 set pin_axis 9.35
 set pin_height 19.3
@@ -79,15 +78,22 @@ set x_ladder [expr {$x_pin + 6.2 - 4.37}]    ;# tap_high pins one above the othe
 set y_ladder [expr {$pin_top + 3.0}]         ;# three metal3 tracks under the ladder
 set x_swap 0.0
 set y_swap [expr {$comparator_top + 3.0}]    ;# pbias, out and the two controls between
-set x_bias 58.4
+
+# The east side follows the comparator's width
+put comparator xcmp 0 0
+select cell xcmp
+set comparator_east [magic::i2u [lindex [box values] 2]]
+select clear
+set out_x [expr {$comparator_east + 1.48}]
+set x_bias [expr {$comparator_east + 3.98}]
+set bias_east [expr {$x_bias + $bias_width}]
 
 set west -20.4
-set east 75.0
+set east [expr {max($bias_east, $x_swap + $swap_width) + 1.57}]
 set top [expr {$y_ladder + $ladder_height}]
 set ladder_east [expr {$x_ladder + $ladder_width}]
 set swap_top [expr {$y_swap + $swap_height}]
 
-put comparator xcmp 0 0
 put pin_gates xpin $x_pin $y_pin
 put test_ladder xlad $x_ladder $y_ladder
 put swap_path xswap $x_swap $y_swap
@@ -118,8 +124,8 @@ m1 [expr {$swap_vss_x - 0.3}] [expr {$y_swap + 0.25}] $x_swap [expr {$y_swap + 0
 m1 $swap_vss_x $y_ladder $swap_vss_x [expr {$y_swap + 0.5}] 0.3
 
 # bias bank's vdd joins stage 2's rail
-m1 $comparator_east 13.32 59.4 13.32
-rect metal1 58.6 10.615 59.4 13.57
+m1 $comparator_east 13.32 [expr {$x_bias + 1.0}] 13.32
+rect metal1 [expr {$x_bias + 0.2}] 10.615 [expr {$x_bias + 1.0}] 13.57
 
 # INPUTS
 foreach y [list [expr {$input_axis + 7.0}] [expr {$input_axis - 7.0}]] {
@@ -183,22 +189,22 @@ via2 $pbias_x [expr {$y_ladder + 14.155}]
 m3 $pbias_x [expr {$y_ladder + 14.155}] -4.85 [expr {$y_ladder + 14.155}]
 via2 -4.85 [expr {$y_ladder + 14.155}]
 m2 [expr {$ladder_east - 0.3}] [expr {$y_ladder + 14.155}] -4.85 [expr {$y_ladder + 14.155}]
-set bias_east [expr {$x_bias + $bias_width}]
-m2 [expr {$bias_east - 0.3}] 3.935 73.5 3.935
-via2 73.5 3.935
-m3 73.5 3.935 73.5 14.8
-m3 42.65 14.8 73.7 14.8
+set riser_x [expr {$bias_east + 0.5}]
+m2 [expr {$bias_east - 0.3}] 3.935 $riser_x 3.935
+via2 $riser_x 3.935
+m3 $riser_x 3.935 $riser_x 14.8
+m3 42.65 14.8 [expr {$riser_x + 0.2}] 14.8
 
 # OUT
 # Down to the south edge and up the east side to the swap path, clear of the bias bank
-set out_x 55.9
 set out_y [expr {$comparator_top + 1.5}]
 m2 [expr {$comparator_east - 0.3}] 6.525 $out_x 6.525
 m2 $out_x 0 $out_x $out_y
 via2 $out_x $out_y
-m3 $out_x $out_y 73.18 $out_y
-via2 73.18 $out_y
-m2 73.18 $out_y 73.18 [expr {$y_swap + 0.3}]
+set swap_out [expr {$x_swap + 73.18}]
+m3 $out_x $out_y $swap_out $out_y
+via2 $swap_out $out_y
+m2 $swap_out $out_y $swap_out [expr {$y_swap + 0.3}]
 
 # IREF
 m2 [expr {$bias_east - 0.3}] 2.235 $east 2.235

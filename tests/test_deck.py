@@ -1,7 +1,8 @@
 import pytest
 
 import zcd.deck
-from zcd.deck import DeckError, expand
+from zcd.deck import DeckError, cell_names, compose, expand
+from zcd.waveform import flat_probe
 
 COSIM = '.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zcd_test.vvp"] delay=300p\n'
 
@@ -131,3 +132,40 @@ def test_logic_not_built(project):
     with pytest.raises(DeckError, match=r"zcd_test\.vvp is missing: run 'make rtl' first"):
         expand(root / "benches/top.sp", run_folder)
     assert not (run_folder / "zcd_test.vvp").exists()
+
+
+# PROBES INSIDE THE EXTRACTED TOP
+def test_inner_probe_takes_its_flat_name():
+    assert flat_probe("v(xdut.xcmp.x1.n1)") == "v(xdut.xcmp_x1_n1)"
+    assert flat_probe("VOUT1 xone.xcmp.out1 0 {trip}") == "VOUT1 xone.xcmp_out1 0 {trip}"
+
+
+def test_top_level_probe_keeps_its_name():
+    assert flat_probe("v(xdut.inp_core) i(vout1) v(out)") == "v(xdut.inp_core) i(vout1) v(out)"
+
+
+def test_extracted_top_is_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt zcd vdd vss out\nX0 out vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+
+    assert cell_names(netlist).flat
+
+
+def test_schematic_top_is_not_flat(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt zcd vdd vss out\nXCMP vdd vss a b pbias out comparator\n.ends\n")
+
+    assert not cell_names(netlist).flat
+
+
+def test_compose_flattens_probes_only_on_a_flat_top(project, tmp_path):
+    root, run_folder = project
+    deck = root / "benches" / "probe.sp"
+    deck.write_text("* probe\n.control\nwrdata out.txt v(xdut.xcmp.out1)\n.endc\n.end\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt zcd vdd vss\n.ends\n")
+    hierarchical = tmp_path / "hierarchical.spice"
+    hierarchical.write_text(".subckt zcd vdd vss\nXCMP vdd vss comparator\n.ends\n")
+
+    assert "v(xdut.xcmp_out1)" in compose("* top\n", deck, run_folder, cell_names(flat))
+    assert "v(xdut.xcmp.out1)" in compose("* top\n", deck, run_folder, cell_names(hierarchical))

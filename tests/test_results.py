@@ -1,6 +1,6 @@
 import pytest
 
-from zcd.results import MIXED, ResultsError, main, read_config, read_values, tables
+from zcd.results import LEAVES, MIXED, WHOLE, ResultsError, bench_views, main, read_config, read_values, tables
 
 
 @pytest.fixture
@@ -82,9 +82,29 @@ def test_bench_names_its_view(cases):
     text = tables(rows, read_values(cases / "results_values.csv", drawn))
 
     judged_model, _ = lines_of(text, "model_delay")
-    assert "| model, parameters from schematic | met |" in judged_model
+    assert "| model, parameters from schematic (C_out1 from the leaves) | met |" in judged_model
     judged_flow, _ = lines_of(text, "flow_setup")
     assert "| OpenROAD flow | met |" in judged_flow
     assert "| slow and fast Liberty |" in judged_flow
     judged_logic, _ = lines_of(text, "logic_bench")
     assert "| command bench |" in judged_logic
+
+
+def test_views_follow_what_each_bench_instances(cases):
+    _, drawn = read_config(cases / "results_views.toml")
+
+    views = bench_views(cases / "results_views.toml", drawn)
+
+    assert views == {"top": WHOLE, "leaf": LEAVES, "model": WHOLE}
+
+
+def test_no_whole_view_before_the_top_is_drawn(cases):
+    assert bench_views(cases / "results_views.toml", ["stage1"]) == {}
+
+
+def test_a_missing_deck_fails(tmp_path, cases):
+    config = tmp_path / "views.toml"
+    config.write_text('[[bench]]\nname = "gone"\ndeck = "tests/cases/no_such_deck.sp"\n')
+
+    with pytest.raises(ResultsError):
+        bench_views(config, ["zcd"])

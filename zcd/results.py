@@ -1,5 +1,6 @@
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,8 +12,15 @@ VIEWS = {"layout": "extracted", "schematic": "schematic", "configured": "command
 # are, though the drawn blocks in it are simulated as their extraction
 MIXED = "drawn blocks extracted"
 
+# Once the macro is drawn, a bench that instances it runs on its whole flat extraction, and one
+# that instances only leaves (the clamp and C_out1 copies of stage 1) on their own extractions
+TOP = "zcd"
+WHOLE = "whole macro extracted"
+LEAVES = "leaves extracted"
+INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I | re.M)
+
 # Benches whose figure is not a simulation of the netlist, by the bench that prints it
-BENCH_VIEWS = {"model": "model, parameters from {view}", "logic_bench": "RTL in Icarus",
+BENCH_VIEWS = {"model": "model, parameters from {view} (C_out1 from the leaves)", "logic_bench": "RTL in Icarus",
                "logic_reset": "RTL in Icarus", "flow": "OpenROAD flow"}
 
 # Benches that no process corner bears on, although signoff files their figures under tt
@@ -43,6 +51,38 @@ def read_config(config):
     if data.get("library", {}).get("layout"):
         drawn += data["library"].get("cells", [])
     return rows, drawn
+
+
+def deck_text(path, seen=()):
+    path = Path(path).resolve()
+    if path in seen:
+        raise ResultsError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"{path}: cannot be read ({error.strerror or error})") from None
+    return INCLUDE.sub(lambda match: deck_text(path.parent / match[1], (*seen, path)), text)
+
+
+def bench_views(config, drawn):
+    """The view each simulated bench ran on, once the top is drawn."""
+    if TOP not in drawn:
+        return {}
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{config}: cannot be read ({error})") from None
+    views = {}
+    for bench in data.get("bench", []):
+        if "no_corners" in bench:
+            continue
+        if "deck" in bench:
+            whole = re.search(rf"^x\S*\s.*\s{TOP}\s*$", deck_text(bench["deck"]), re.I | re.M)
+        else:
+            cells = bench.get("cell", [])
+            whole = TOP in ([cells] if isinstance(cells, str) else cells)
+        views[bench["name"]] = WHOLE if whole else LEAVES
+    return views
 
 
 def read_values(path, drawn=()):
@@ -102,7 +142,7 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
 
 
-def tables(rows, values):
+def tables(rows, values, views=None):
     judged = ["| Row | Limit | Worst | Corner | View | Status |", "|---|---|---|---|---|---|"]
     spread = ["| Row | Typical (tt) | Least | Greatest | Unit | Corners |", "|---|---|---|---|---|---|"]
     for name, figures in values.items():
@@ -110,6 +150,7 @@ def tables(rows, values):
         unit = figures[0][2]
         where, value, _, view = worst(row, figures)
         bench = row.get("figure", "").split(".")[0]
+        view = (views or {}).get(bench, view)
         if bench in BENCH_VIEWS:
             view = BENCH_VIEWS[bench].format(view=view)
         corners = {corner_of(figure[0]) for figure in figures}
@@ -137,7 +178,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         rows, drawn = read_config(args.config)
-        print(tables(rows, read_values(args.values, drawn)), end="")
+        print(tables(rows, read_values(args.values, drawn), bench_views(args.config, drawn)), end="")
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,3 @@
+* views_top: a deck whose device under test is the macro
+.include views_body.inc
+.end
