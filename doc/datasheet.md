@@ -325,22 +325,22 @@ offset sigma is 9 to 11% above the offset bench's, so the decision risk below er
 safe side.
 
 Against overdrive, from `tables/overdrive.csv` (`make overdrive`, outside CI, on the same
-design), the two edges behave differently. Each figure is the model's error against the
+design with the macro extracted), the two edges behave differently. Each figure is the model's error against the
 transistors, negative where the model is fast:
 
 | Input | tt rise | tt fall | ss_hot rise | ss_hot fall |
 |---|---|---|---|---|
-| step 5 mV | +7.8% | -0.6% | +7.0% | +0.8% |
-| step 10 mV | +3.5% | -4.8% | +3.5% | -4.1% |
-| step 20 mV | -3.3% | -7.5% | -2.3% | -6.2% |
-| step 50 mV | -13.6% | -10.5% | -12.0% | -8.9% |
-| step 100 mV | -20.1% | -11.9% | -19.4% | -10.5% |
-| ramp 0.5 A/us | -6.6% | -10.3% | -2.1% | +3.9% |
-| ramp 5 A/us | +0.5% | +3.1% | 0.0% | +12.6% |
+| step 5 mV | +7.6% | -0.8% | +7.0% | +0.8% |
+| step 10 mV | +3.3% | -4.7% | +3.4% | -3.9% |
+| step 20 mV | -3.3% | -7.2% | -2.3% | -5.8% |
+| step 50 mV | -12.9% | -10.1% | -11.6% | -8.1% |
+| step 100 mV | -19.1% | -11.3% | -18.6% | -9.5% |
+| ramp 0.5 A/us | -6.7% | -10.3% | -1.8% | +4.0% |
+| ramp 5 A/us | +0.4% | +2.8% | +0.1% | +12.4% |
 
 The falling edge is within 12% of the transistors on every step from 5 to 100 mV at both
 corners, and within 13% on the ramps. The rising edge is within 8% from 5 to 20 mV but reads
-12 to 20% short at 50 and 100 mV. There out1 first dips and waits while the tail and mirror
+12 to 19% short at 50 and 100 mV. There out1 first dips and waits while the tail and mirror
 recover from the low clamp, which the model leaves out (Design review, Review of the
 signed-off design). The worse edge, which the model_delay row compares at 10 mV, is within
 12% on every input.
