@@ -36,17 +36,17 @@ datasheet is doc/datasheet.md.
 
 ## Results
 
-The tables come from the whole `make signoff` of 2026-12-26 on the design of commit 75572ce,
-with the top drawn, which ended SIGNOFF PASS on every configuration but the comparator's fault
-check (m6_long could not be extracted, see the design notes, Stage 2's width in the drawn
-parents); the CI run named under Commands repeats it on the final commit. The whole macro
-`zcd` is drawn and simulated as Magic's C-only flat extraction: every row whose bench
-instances the macro ran on it, and the View column says "whole macro extracted". The clamp and
-C_out1 benches drive copies of stage 1 with out1 forced, so they run on the leaves' own
-extractions ("leaves extracted"), and the model takes C_out1 from the same copies. signoff
-reports each row as met "on the schematic", because the kit's standard cells that load out and
-ring are schematics. The tables are printed by
-`python3 -m zcd.results build/signoff/zcd/spec/values.csv` and pasted here. The datasheet
+The tables come from the whole sign-off of `.ci/run` on a clean clone of commit a1526c0 with an
+empty HOME (2026-12-26), which ended SIGNOFF PASS on the comparator, on the macro and on each
+of the seven drawn blocks, with all four planted faults caught. A whole `make signoff` on
+commit 75572ce, the same design before the fault fix of the design notes (Stage 2's width in
+the drawn parents), gave the same tables. The whole macro `zcd` is drawn and simulated as
+Magic's C-only flat extraction: every row whose bench instances the macro ran on it, and the
+View column says "whole macro extracted". The clamp and C_out1 benches drive copies of stage 1
+with out1 forced, so they run on the leaves' own extractions ("leaves extracted"), and the
+model takes C_out1 from the same copies. signoff reports each row as met "on the schematic",
+because the kit's standard cells that load out and ring are schematics. The tables are printed
+by `python3 -m zcd.results build/signoff/zcd/spec/values.csv` and pasted here. The datasheet
 (doc/datasheet.md) gives the same design corner by corner.
 
 Each row at its worst corner (offset and clamp rows: abs mean + 3 sigma of 30 fixed-seed
@@ -211,7 +211,12 @@ this machine, run beside other benches:
 
 The tests are the pytest suite and a whole `signoff run` on each configuration in `signoff/`
 (the comparator with the planted faults, the macro, and each drawn block), followed by the
-open items. CI_RUN_LINE
+open items. `.ci/run` on a clean clone of commit a1526c0 with an empty HOME took 19 minutes
+15 seconds on 8 cores and 109.7 CPU-minutes (6421.0 s user and 162.0 s system, from
+`/usr/bin/time -v bash .ci/run`), passed 317 pytest cases, ended SIGNOFF PASS on all nine
+configurations and printed the tables above. Its budget is 180 CPU-minutes and 30 minutes on 8
+cores. On a CI machine with 2 cores the same work is about 55 minutes of its 120 if the runs
+keep both cores busy:
 
     make test
 
