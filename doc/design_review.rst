@@ -429,5 +429,7 @@ it switches. The swap path's own bench reads at most 16.9 mV of swing on delay_i
 (``signoff extract signoff/top.toml zcd``) out1 couples to no switching net but out2
 (0.26 fF, stage 2's own drain): nothing of out, ring, the controls or the swap path runs
 beside it, because out1 stays inside the abutted stages. The inputs see each control line
-through at most 0.07 fF, the same on inp_core and inn_core. The vss drop at the taps and the
-logic's timing were not part of this step.
+through at most 0.07 fF, the same on inp_core and inn_core. Ahead of the pin gates the four
+control feeds and the vdd feed cross inp on their way to the band between the two paths,
+which puts 0.43 fF more on inp than on inn, on the side that the 1 kOhm source drives. The vss
+drop at the taps and the logic's timing were not part of this step.
