@@ -18,7 +18,10 @@ XMNN inn test_mode_b inn_core vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.1
 XMNP inn test_mode inn_core vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAP GATES
-* ctl_a puts the low tap on inp_core and the high tap on inn_core, ctl_b the reverse
+* ctl_a puts the low tap on inp_core and the high tap on inn_core, ctl_b the reverse. The
+* NMOS at 1/0.15 charges the pair's gates to the tap in about 1.2 ns at ss (a few kOhm into
+* about 0.45 pF), well inside a swap. The PMOS half is minimum, because at taps of 0 to
+* 12 mV it stays off and only balances the NMOS's charge injection.
 XTA1N vss ctl_a inp_core vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTA1P vss ctl_a_b inp_core vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTA2N tap_high ctl_a inn_core vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,6 +36,8 @@ XNGA delay_in swap_b vss vss vdd vdd go_a_b sky130_fd_sc_hd__nand2_1
 XNGB delay_in_b swap vss vss vdd vdd go_b_b sky130_fd_sc_hd__nand2_1
 
 * RAMP A, RUNS AFTER DELAY_IN RISES
+* Enable, switch and reset at 1/0.15 drop a few mV at 5 uA, so the source stays a unit of
+* the bias bank. The minimum kill device holds the ramp at vss outside test mode.
 XRAC ramp_a_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XRAE ramp_a_enable test_mode_b ramp_a_source vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRAS ramp_a go_a_b ramp_a_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,6 +46,7 @@ XRAK ramp_a test_mode_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.
 XCA ramp_a vss sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5
 
 * RAMP B, RUNS AFTER DELAY_IN FALLS
+* Sized as ramp A, so the two swaps match
 XRBC ramp_b_source pbias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=1 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XRBE ramp_b_enable test_mode_b ramp_b_source vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBS ramp_b go_b_b ramp_b_enable vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -14,8 +14,9 @@ class DeckError(Exception):
     pass
 
 
-def expand(path, run_folder, seen=()):
-    """Deck text with the project's own includes written out, for decks run outside sign-off."""
+def expand(path, run_folder=None, seen=()):
+    """Deck text with the project's own includes written out, for decks run outside sign-off.
+    Without a run folder the text is only read, and the compiled logic is not linked."""
     path = Path(path).resolve()
     if path in seen:
         raise DeckError(f"{path} includes itself")
@@ -32,7 +33,8 @@ def expand(path, run_folder, seen=()):
         place.symlink_to(target)
         return f"{match[1]}./{place.name}{match[3]}"
 
-    text = COSIM_PATH.sub(link, text).replace("$ROOT/", f"{ROOT}/")
+    if run_folder is not None:
+        text = COSIM_PATH.sub(link, text).replace("$ROOT/", f"{ROOT}/")
 
     def inline(match):
         child = (path.parent / match[1]).resolve()

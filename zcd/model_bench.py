@@ -9,7 +9,7 @@ import numpy as np
 
 from zcd.cout1 import Cout1Error, average, read_sweep
 from zcd.cout1 import measure as measure_cout1
-from zcd.deck import ROOT, DeckError, cell_names, compose, expand, run, signoff_files
+from zcd.deck import ROOT, DeckError, cell_names, compose, run, signoff_files
 from zcd.delay import DelayError, find_steps, measure_edges, worst_delays
 from zcd.model import (CURRENT_RAMPS, EDGE_POINTS, EDGES, INVERTER_HALF_TIMES, OVERDRIVE, OVERDRIVES, SWITCH_RESISTANCE,
                        ModelError, edge_names, inverter_name, model_figures, ramp_delay, read_parameters, show, step_delay,

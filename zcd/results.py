@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from zcd.deck import DeckError, expand
+
 TYPICAL = "tt"
 VIEWS = {"layout": "extracted", "schematic": "schematic", "configured": "command bench"}
 
@@ -17,7 +19,6 @@ MIXED = "drawn blocks extracted"
 TOP = "zcd"
 WHOLE = "whole macro extracted"
 LEAVES = "leaves extracted"
-INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)['"]?\s*$""", re.I | re.M)
 
 # Benches whose figure is not a simulation of the netlist, by the bench that prints it
 BENCH_VIEWS = {"model": "model, parameters from {view} (C_out1 from the leaves)", "logic_bench": "RTL in Icarus",
@@ -53,17 +54,6 @@ def read_config(config):
     return rows, drawn
 
 
-def deck_text(path, seen=()):
-    path = Path(path).resolve()
-    if path in seen:
-        raise ResultsError(f"{path} includes itself")
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ResultsError(f"{path}: cannot be read ({error.strerror or error})") from None
-    return INCLUDE.sub(lambda match: deck_text(path.parent / match[1], (*seen, path)), text)
-
-
 def bench_views(config, drawn):
     """The view each simulated bench ran on, once the top is drawn."""
     if TOP not in drawn:
@@ -77,7 +67,11 @@ def bench_views(config, drawn):
         if "no_corners" in bench:
             continue
         if "deck" in bench:
-            whole = re.search(rf"^x\S*\s.*\s{TOP}\s*$", deck_text(bench["deck"]), re.I | re.M)
+            try:
+                text = expand(bench["deck"])
+            except (DeckError, OSError) as error:
+                raise ResultsError(f"bench {bench['name']}: {error}") from None
+            whole = re.search(rf"^x\S*\s.*\s{TOP}\s*$", text, re.I | re.M)
         else:
             cells = bench.get("cell", [])
             whole = TOP in ([cells] if isinstance(cells, str) else cells)

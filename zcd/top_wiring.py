@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+from zcd.deck import cell_names
 from zcd.delay import DelayError, measure_file
 from zcd.waveform import WaveformError, find_file, supply_from_environment
 
@@ -15,14 +16,11 @@ class WiringError(Exception):
     pass
 
 
-def wiring_capacitance(netlist, cell="zcd"):
-    """Extracted wire capacitance on each named net of one cell, to every other net, in F."""
-    bodies = {match[1].lower(): match[2] for match in SUBCKT.finditer(Path(netlist).read_text())}
-    if cell not in bodies:
-        raise WiringError(f"{netlist} holds no cell {cell}")
-    body = bodies[cell]
-    if re.search(r"^x\S*\s.*\scomparator\s*$", body, re.I | re.M):
-        raise WiringError(f"{cell} in {netlist} is a schematic, not the extracted top")
+def wiring_capacitance(netlist):
+    """Extracted wire capacitance on each named net of the flat top, to every other net, in F."""
+    if not cell_names(netlist).flat:
+        raise WiringError(f"{netlist} holds no extracted zcd")
+    body = {match[1].lower(): match[2] for match in SUBCKT.finditer(Path(netlist).read_text())}["zcd"]
 
     total = {name: 0.0 for name in NETS}
     found = {name: False for name in NETS}
@@ -40,7 +38,7 @@ def wiring_capacitance(netlist, cell="zcd"):
                 found[name] = True
     missing = [NETS[name] for name, seen in found.items() if not seen]
     if missing:
-        raise WiringError(f"{cell} in {netlist} has no capacitor on {', '.join(missing)}")
+        raise WiringError(f"zcd in {netlist} has no capacitor on {', '.join(missing)}")
     return total
 
 
