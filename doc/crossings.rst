@@ -239,9 +239,16 @@ Corner          Tap (mV) Swap up Swap down Loop  Loop  Ring  error_pct delay_sum
 ss_1v98_cold    10.86    25.30   26.64     31    326   254   0.69      10.54           -1.75           0
 ss_1v98_hot     11.98    27.47   29.01     27    367   277   -1.69     10.10           -8.68           0
 ff_1v62_cold    7.95     17.55   18.65     40    250   175   -0.12     9.17            12.30           0
+ss_cold_rc_low  6.46     21.93   22.48     33    306   212   2.10      7.58            18.90           not run
 =============== ======== ======= ========= ===== ===== ===== ========= =============== =============== ============
 
-Every figure holds its limit (15 % for each of the three percentages). Against the runs
+Every figure holds its limit (15 % for each of the three percentages) but one. The count at
+ss_cold_rc_low was run on the macro as well, because the earlier runs missed an own row
+there: the tester's figure against the 10 mV bench now reads 18.90 %, against 15.04 % with
+only the core drawn. The ladder gives 7.55 mV there, and the core inputs see 6.46 mV just
+before each decision, 1.08 mV less. The same gap of about 1 mV shows at the other slow
+corners of the sign-off run (datasheet, Delay at the taps), and its cause has not been traced.
+The row stays listed in ``signoff/pending``. Against the runs
 above, where the swap path, the pin gates and the ladder were schematics, the swaps moved by
 -1.0 to +0.6 ns and the taps by at most 0.4 mV. The tester's figure against the 10 mV bench
 comes closest to its limit at ff_1v62_cold (12.30 %), where the tap is lowest.

@@ -592,6 +592,10 @@ comparator).
 - Not yet fixed. The case is listed in ``signoff/pending``. A tap that follows the resistor
   corner, for example a copy current set by a resistor of the same kind, is the first thing to
   try.
+- On the extracted macro the same run reads 18.90 % (``--out build/crossings5/count.ss_cold_rc_low``
+  on the design of commit a1526c0): the ladder gives 7.55 mV and the core inputs see 6.46 mV just
+  before each decision. The drop between the ladder and the core inputs is new with the drawn
+  pin gates and swap path, and is not yet explained.
 
 Output inverter placed by its bounding box
 ------------------------------------------

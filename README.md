@@ -180,9 +180,9 @@ Notes on the tables:
   extracted macro the function and count benches were run at ss at 1.98 V at both
   temperatures and at ff at 1.62 V and -40 C: every decision right, the count within 1.7 % of
   its prediction and the tester's delay at the taps within 12.3 % of the 10 mV bench. One own
-  row stays missed from the earlier crossings on the leaves: at ss, 1.62 V and -40 C with low
-  passives the tester's delay reads 15.04 % over the 10 mV bench (tester_vs_delay10), listed in
-  `signoff/pending`.
+  row is missed: at ss, 1.62 V and -40 C with low passives the tester's delay reads 18.90 %
+  over the 10 mV bench on the extracted macro (15.04 % with only the core drawn), against 15 %
+  (tester_vs_delay10), listed in `signoff/pending`.
 
 Only a run that ends in SIGNOFF PASS is signed off. The rows that stand unmet in
 `signoff/pending` are the delay stretch, after its recorded attempts and with its bound, the

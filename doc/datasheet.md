@@ -221,10 +221,11 @@ Notes:
 - The crossings of the corners (ss at 1.98 V, ff at 1.62 V and cold, both ends of the input
   range, passives against transistors) were run by hand outside CI on the revised core, and
   the function and count benches again on the extracted macro at ss at 1.98 V at both
-  temperatures and ff at 1.62 V and -40 C, where every figure holds. One own row is missed on
-  the earlier crossings: at ss, 1.62 V and -40 C with low passives the high tap is 7.73 mV,
-  and the tester's delay at the taps reads 15.04% over the 10 mV bench's rise plus fall,
-  against 15% (tester_vs_delay10). It is listed in `signoff/pending`. The closest of the other
+  temperatures and ff at 1.62 V and -40 C, where every figure holds. One own row is missed:
+  at ss, 1.62 V and -40 C with low passives the ladder gives 7.55 mV, the core inputs see
+  6.46 mV, and the tester's delay at the taps reads 18.90% over the 10 mV bench's rise plus
+  fall on the extracted macro (15.04% with only the core drawn), against 15%
+  (tester_vs_delay10). It is listed in `signoff/pending`. The closest of the other
   figures is rise against fall at ss, 1.98 V and -40 C, 24.7% against 25% (Crossings of the
   comparator).
 
@@ -443,7 +444,7 @@ Three nets run between it and the macro:
 | ring | the macro, a sky130_fd_sc_hd__inv_1 | 6 fF of wire inside the macro | it clocks the counter in both windows. With one clkbuf_1 as its load the edge is 0.24 to 0.31 ns (ring_transition); the slow Liberty gives inv_1 a 1.5 ns edge at about 0.12 pF, so keep the route and the clock pin under 0.1 pF |
 
 The gate areas are W x L of the devices on each net at 8.4 fF/um2, an estimate; the wires
-are from the macro's extraction. test_mode and ring_mode must be held low in normal operation,
+are from the macro's extraction (`signoff extract signoff/top.toml zcd` on commit 75572ce, the same layout as a1526c0). test_mode and ring_mode must be held low in normal operation,
 and `out` reaches no pin of the logic.
 
 ## Not covered
