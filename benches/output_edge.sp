@@ -1,4 +1,4 @@
-* output_edge: 10 to 90% edges of out into the gate driver's inputs, in driven as slowly as stage 2
+* output_edge: 10 to 90% edges of out into the gate driver's inputs, the inverter alone with its input driven by a 1 ns edge, faster than stage 2's
 .include ../spice/output_inv.sp
 
 * SUPPLY

@@ -49,6 +49,10 @@ because the kit's standard cells that load out and ring are schematics. The tabl
 by `python3 -m zcd.results build/signoff/zcd/spec/values.csv` and pasted here. The datasheet
 (doc/datasheet.md) gives the same design corner by corner.
 
+The delay benches move both inputs symmetrically about the common mode, each through 1 kOhm
+with 0.1 ns edges, and out drives an inv_16 and an inv_8. A larger source slows the decision:
+with 2 kOhm on each input the 100 mV delay fails its 5 ns at ss_hot.
+
 Each row at its worst corner (offset and clamp rows: abs mean + 3 sigma of 30 fixed-seed
 samples, the corner listed):
 
@@ -138,21 +142,22 @@ Notes on the tables:
 - The extracted wire capacitance of the top's nets at ss_hot (top_wiring bench): inp_core
   24.35 fF, inn_core 25.50 fF, out1 24.59 fF, pbias 61.93 fF and out 19.60 fF, each to every
   other net. out1 couples to no switching net but out2 (0.26 fF).
-- Rise against fall of the 10 mV delay is held at 0 V, -0.1 V and +0.1 V common mode
-  (edge_mismatch, edge_mismatch_cm_low, edge_mismatch_cm_high), at most 19.8 %.
+- Rise against fall of the 10 mV delay, with both inputs moved symmetrically about the common
+  mode, is held at 0 V, -0.1 V and +0.1 V common mode (edge_mismatch, edge_mismatch_cm_low,
+  edge_mismatch_cm_high), at most 19.8 %.
 - The offset stretch (6 mV) is met at 4.73 mV (ff_hot). The delay stretch (8 ns) is missed at
   10.08 ns at ss_hot: the pair's area for the offset costs delay, and buying it back would take
   about 47 uA more than the 130 uA budget allows (design notes, Stretch rows within 130 uA).
   The falling C_out1 (126 fF at ss_hot) is over the sizing report's 90 fF budget. Both
   stretch rows gate nothing and stand in `signoff/pending` with their figures.
 - The own rows hold the tester's delay at the taps decoded from `sdo` against the step bench
-  (count_delay_sum) and against the 10 mV bench (tester_vs_delay10), its resolution
-  (tester_resolution), ring's edges as the counter's clock (ring_transition), rise against
-  fall at three common modes, both out1 clamps' current at the stage-2 trip (clamp_at_trip,
-  clamp_nominal, clamp_high_at_trip, clamp_high_nominal), the tail's headroom at +0.1 V
-  (tail_headroom), a dead loop reading zero (dead_loop, dead_loop_time), the model's own 10 mV
-  delay against 15 ns (model_delay_limit), the top's wiring (top_wiring_delay) and the C_out1
-  budget (cout1_rise, cout1_fall).
+  (count_delay_sum) and against the 10 mV bench (1 kOhm on each input, symmetric drive;
+  tester_vs_delay10), its resolution (tester_resolution), ring's edges as the counter's clock
+  (ring_transition), rise against fall at three common modes, both out1 clamps' current at the
+  stage-2 trip (clamp_at_trip, clamp_nominal, clamp_high_at_trip, clamp_high_nominal), the
+  tail's headroom at +0.1 V (tail_headroom), a dead loop reading zero (dead_loop,
+  dead_loop_time), the model's own 10 mV delay against 15 ns (model_delay_limit), the top's
+  wiring (top_wiring_delay) and the C_out1 budget (cout1_rise, cout1_fall).
 - The model's 10 mV delay is within 4.7 % of the transistors at tt (model_delay).
 - The flow rows come from the stock OpenROAD flow of the test logic: 437 cells on a 114 um
   square die, worst setup slack 3.72 ns at the slow corner and worst hold slack 0.21 ns at the
@@ -165,11 +170,14 @@ Notes on the tables:
   | stage1 | low clamp current at the trip, at most 20 nA | 6.65 nA (ff_hot) | tt, ss_hot, ff_hot | 1628 um2 |
   | stage2 | stage-2 gain alone, at least 32 dB | 40.1 dB (ss_hot) | tt, ss_hot, ff_cold | 116 um2 |
   | bias_bank | PMOS unit current, 4.5 to 5.5 uA | 4.67 uA (ss_cold) | tt, ss_cold, ff_hot | 164 um2 |
-  | output_inv | out's slower 10 to 90 % edge into 50 fF, at most 3 ns | 2.21 ns (ss_hot) | tt, ss_hot, ff_cold | 33 um2 |
+  | output_inv | out's slower 10 to 90 % edge into 50 fF, the inverter alone, driven by a 1 ns edge, at most 3 ns | 2.21 ns (ss_hot) | tt, ss_hot, ff_cold | 33 um2 |
   | test_ladder | tap in test mode, 8 to 12 mV | 11.88 mV (ss_hot) | tt, ss_hot, ff_cold | 214 um2 |
   | pin_gates | pin gate on-resistance at 0 V, at most 1000 Ohm | 295 Ohm (ss_hot) | tt, ss_hot, ff_cold | 313 um2 |
   | swap_path | swap delay, 10 to 40 ns | 25.1 ns (ss_hot) | tt, ss_hot, ff_cold | 698 um2 |
   | zcd (`signoff/top.toml`) | 10 mV delay on the macro, at most 15 ns, and the macro's LEF | 8.86 ns | tt | 5537 um2 |
+
+  On the macro, out's edge follows stage 2's slower edge, and at ss_cold it fails the
+  inverter's own 3 ns.
 
 - The four planted faults are caught: the tap gates' polarity swapped in the pin gates'
   schematic and layout script (function_typical, on the whole extraction), the counter's clear
@@ -179,10 +187,10 @@ Notes on the tables:
 - The crossings of the corners were run by hand outside CI (doc/crossings.rst). On the
   extracted macro the function and count benches were run at ss at 1.98 V at both
   temperatures and at ff at 1.62 V and -40 C: every decision right, the count within 1.7 % of
-  its prediction and the tester's delay at the taps within 12.3 % of the 10 mV bench. One own
-  row is missed: at ss, 1.62 V and -40 C with low passives the tester's delay reads 18.90 %
-  over the 10 mV bench on the extracted macro (15.04 % with only the core drawn), against 15 %
-  (tester_vs_delay10), listed in `signoff/pending`.
+  its prediction and the tester's delay at the taps within 12.3 % of the 10 mV bench (1 kOhm
+  on each input, symmetric drive). One own row is missed: at ss, 1.62 V and -40 C with low
+  passives the tester's delay reads 18.90 % over that bench on the extracted macro (15.04 %
+  with only the core drawn), against 15 % (tester_vs_delay10), listed in `signoff/pending`.
 
 Only a run that ends in SIGNOFF PASS is signed off. The rows that stand unmet in
 `signoff/pending` are the delay stretch, after its recorded attempts and with its bound, the
@@ -265,8 +273,8 @@ and ss_hot (about 3 minutes), `make plots` redraws the datasheet's plots from th
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, vss is also the power ground of the sense inputs |
-| inp | analog in | switch node, -0.1 to +0.1 V |
-| inn | analog in | power-ground reference |
+| inp | analog in | switch node, -0.1 to +0.1 V, through at most 1 kOhm |
+| inn | analog in | power-ground reference, through at most 1 kOhm |
 | iref | analog in | 10 uA reference current, sunk by the bias bank |
 | out | digital out | high when inp > inn |
 | clk | digital in | 50 MHz test clock |
@@ -320,10 +328,11 @@ The tester takes the comparator's rise plus fall at the taps as
 
 We call this the delay at the taps. The loop starts each edge from the opposite tap, about
 10 mV held, rather than from 100 mV as the 10 mV bench does, and the figure's ratio to the
-10 mV bench's rise plus fall is printed at every corner (tap_delay_ratio, in the datasheet).
-Own rows hold the figure to 15% of the step bench's rise plus fall between the taps
-(count_delay_sum), its resolution to 5% (tester_resolution) and the figure to 15% of the
-10 mV bench's rise plus fall (tester_vs_delay10), all from the words decoded from `sdo`.
+rise plus fall of the 10 mV bench (1 kOhm on each input, symmetric drive) is printed at every
+corner (tap_delay_ratio, in the datasheet). Own rows hold the figure to 15% of the step
+bench's rise plus fall between the taps (count_delay_sum), its resolution to 5%
+(tester_resolution) and the figure to 15% of the rise plus fall of the 10 mV bench (1 kOhm on
+each input, symmetric drive; tester_vs_delay10), all from the words decoded from `sdo`.
 
 ## Repository
 

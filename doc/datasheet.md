@@ -50,8 +50,8 @@ The comparator is a two-stage open-loop design with no compensation:
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | analog and test-logic supply |
 | vss | supply | 0 V | ground, also the power ground that the inputs are sensed against |
-| inp | analog in | -0.1 to +0.1 V | switch node, through the converter's blanking switch |
-| inn | analog in | -0.1 to +0.1 V | power-ground reference |
+| inp | analog in | -0.1 to +0.1 V | switch node, through the converter's blanking switch, through at most 1 kOhm |
+| inn | analog in | -0.1 to +0.1 V | power-ground reference, through at most 1 kOhm |
 | iref | analog in | 10 uA sunk | bias reference |
 | out | digital out | rail to rail | high when inp > inn, drives 50 fF |
 | clk | digital in | 50 MHz | test clock |
@@ -67,6 +67,7 @@ The comparator is a two-stage open-loop design with no compensation:
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | Input common mode | -0.1 to +0.1 V |
+| Source impedance of inp and inn | at most 1 kOhm each |
 | Reference current | 10 uA into `iref` |
 | Load on `out` | 50 fF of gate-driver inputs |
 | Test clock | 50 MHz |
@@ -176,6 +177,10 @@ bench, model from the model bench, error of the model against the transistors):
 | ff_hot | 8.70 ns | 9.08 ns | 9.00 ns | 8.77 ns | +3.5 / -3.4% | -0.8% |
 | ff_cold | 5.75 ns | 6.83 ns | 5.85 ns | 6.42 ns | +1.7 / -6.1% | -6.1% |
 
+The delay benches move both inputs symmetrically about the common mode, each through 1 kOhm
+with 0.1 ns edges, and out drives an inv_16 and an inv_8. A larger source slows the decision:
+with 2 kOhm on each input the 100 mV delay fails its 5 ns at ss_hot.
+
 ![10 mV delay at each corner](delay_corners.png)
 
 Out1 is held on either side of the stage-2 trip between decisions, and each edge starts from
@@ -202,32 +207,34 @@ Notes:
   rows within 130 uA). The falling edge's C_out1 is over the sizing report's 90 fF budget, while
   the rising edge's is within it. Stretch rows gate nothing, and the two that are missed stand
   in `signoff/pending` with their figures.
-- Rise against fall of the 10 mV delay is held at 0 V, -0.1 V and +0.1 V common mode by the
-  own rows edge_mismatch, edge_mismatch_cm_low and edge_mismatch_cm_high. The delay row itself
-  is judged at 0 V. The slowest 10 mV edge of the input range is the fall at +0.1 V and
-  ss_hot, 11.12 ns, and at -0.1 V the slowest is the rise at ss_hot, 10.07 ns.
+- Rise against fall of the 10 mV delay, with both inputs moved symmetrically about the common
+  mode, is held at 0 V, -0.1 V and +0.1 V common mode by the own rows edge_mismatch,
+  edge_mismatch_cm_low and edge_mismatch_cm_high. The delay row itself is judged at 0 V. The
+  slowest 10 mV edge of the input range is the fall at +0.1 V and ss_hot, 11.12 ns, and at
+  -0.1 V the slowest is the rise at ss_hot, 10.07 ns.
 - The other own rows hold both out1 clamps' current at the stage-2 trip, with and without
   mismatch (clamp_at_trip, clamp_nominal for the low clamp, clamp_high_at_trip,
   clamp_high_nominal for the high one), the tester's figures (count_delay_sum,
-  tester_resolution, tester_vs_delay10, ring_transition, see Test mode), the tail's headroom
-  with the inputs at +0.1 V and out1 held high (tail_headroom, 164 mV at ss_cold, from the
-  held_levels bench, which also prints out1's held levels against the trip at -0.1, 0 and
-  +0.1 V), a dead loop reading zero (dead_loop, dead_loop_time), the model's own 10 mV delay
-  against 15 ns (model_delay_limit), the top's wiring (top_wiring_delay) and the C_out1 budget
-  (cout1_rise, cout1_fall).
+  tester_resolution, tester_vs_delay10 against the 10 mV bench (1 kOhm on each input, symmetric
+  drive), ring_transition, see Test mode), the tail's headroom with the inputs at +0.1 V and
+  out1 held high (tail_headroom, 164 mV at ss_cold, from the held_levels bench, which also
+  prints out1's held levels against the trip at -0.1, 0 and +0.1 V), a dead loop reading zero
+  (dead_loop, dead_loop_time), the model's own 10 mV delay against 15 ns (model_delay_limit),
+  the top's wiring (top_wiring_delay) and the C_out1 budget (cout1_rise, cout1_fall).
 - The stock flow's figures come from its own reports: worst setup slack 3.72 ns at the slow
   corner (5.40 ns fast) and worst hold slack 0.21 ns at the fast corner (0.68 ns slow), with a
   5% derate, and no routing violation.
 - The crossings of the corners (ss at 1.98 V, ff at 1.62 V and cold, both ends of the input
-  range, passives against transistors) were run by hand outside CI on the revised core, and
-  the function and count benches again on the extracted macro at ss at 1.98 V at both
-  temperatures and ff at 1.62 V and -40 C, where every figure holds. One own row is missed:
-  at ss, 1.62 V and -40 C with low passives the ladder gives 7.55 mV, the core inputs see
-  6.46 mV, and the tester's delay at the taps reads 18.90% over the 10 mV bench's rise plus
-  fall on the extracted macro (15.04% with only the core drawn), against 15%
-  (tester_vs_delay10). It is listed in `signoff/pending`. The closest of the other
-  figures is rise against fall at ss, 1.98 V and -40 C, 24.7% against 25% (Crossings of the
-  comparator).
+  range, passives against transistors) were run by hand outside CI on the revised core, and the
+  function and count benches again on the extracted macro at ss at 1.98 V at both temperatures
+  and ff at 1.62 V and -40 C, where every figure holds. One own row is missed: at ss, 1.62 V
+  and -40 C with low passives the ladder gives 7.55 mV, the core inputs see 6.46 mV, and the
+  tester's delay at the taps reads 18.90% over the rise plus fall of the 10 mV bench (1 kOhm on
+  each input, symmetric drive) on the extracted macro (15.04% with only the core drawn),
+  against 15% (tester_vs_delay10). It is listed in `signoff/pending`. The closest of the other
+  figures is rise against fall at ss, 1.98 V and -40 C, with both inputs moved symmetrically
+  about the common mode, 24.7% against 25% (Crossings of the comparator). With inn held at
+  ground and inp stepped, rise against fall at ss, 1.98 V and -40 C fails the own 25 % row.
 
 ## Test mode
 
@@ -268,7 +275,8 @@ The tester turns the two times into the comparator's rise plus fall between the 
     t_rise + t_fall = (loop_time - ring_time) x 20 ns / 100
 
 Each time is exact to one clk cycle, so the figure is exact to 0.4 ns. Over the corners of
-the run named above (count bench):
+the run named above (count bench), against the 10 mV bench (1 kOhm on each input, symmetric
+drive):
 
 | Corner | loop_count | loop_time | ring_time | Delay at the taps | Steps between the taps | 10 mV bench rise + fall | Ratio to the 10 mV bench |
 |---|---|---|---|---|---|---|---|
@@ -284,9 +292,10 @@ count predicted from the same corner's step and swap delays.
 ![Count and delay at the taps at each corner](count_corners.png)
 
 The loop starts each edge from the opposite tap, held at about 10 mV, and not from 100 mV as
-the 10 mV delay row does, so this is the delay at the taps. Its ratio to the 10 mV bench's
-rise plus fall is given above for each corner. A production limit on the delay at the taps of
-L ns therefore screens the 10 mV delay's rise plus fall at about L divided by that ratio.
+the 10 mV delay row does, so this is the delay at the taps. Its ratio to the rise plus fall of
+the 10 mV bench (1 kOhm on each input, symmetric drive) is given above for each corner. A
+production limit on the delay at the taps of L ns therefore screens the 10 mV delay's rise
+plus fall, for that source, at about L divided by that ratio.
 
 The taps spread over the res corners. The ladder reads 9.7 mV at tt, 11.6 mV at ss_hot and
 10.0 mV at ss_cold, averaged over the loop window. The high tap at the core inputs, taken just
