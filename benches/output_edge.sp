@@ -1,4 +1,4 @@
-* output_edge: 10 to 90% edges of out into the gate driver's inputs, the inverter alone with its input driven by a 1 ns edge, faster than stage 2's
+* output_edge: 10 to 90% edges of out into 50 fF, inverter alone, input edge 1 ns (faster than stage 2's)
 .include ../spice/output_inv.sp
 
 * SUPPLY

@@ -103,8 +103,7 @@ is 24.72 % against the own row's 25 % (rise 6.35 ns, fall 7.92 ns). There the hi
 lifts the tail, and with it M2's ceiling, so out1 is held high by the high clamp, which sits
 furthest over the trip when cold. With MRH at L = 7 um the same run gave 26.00 %
 (``--out build/crossings3``), and the length was set to 6.75 um for it (design notes, Held
-levels and the ends of the input range). With inn held at ground and inp stepped, rise against
-fall at ss, 1.98 V and -40 C fails the own 25 % row.
+levels and the ends of the input range).
 
 Ends of the input range
 -----------------------
@@ -208,16 +207,16 @@ ff_hot_rc_high  12.19    22.92   24.02     33    309   232   1.00      7.86     
 =============== ======== ======= ========= ===== ===== ===== ========= =============== ===============
 
 The count stays within 2.3 % of its prediction and the delay at the taps within 10.5 % of the
-step bench's rise plus fall, against 15 % for both. One own row is missed: at ss_cold_rc_low
-the tester's delay at the taps reads 15.04 % over the rise plus fall of the 10 mV bench (1 kOhm
-on each input, symmetric drive), against 15 % (tester_vs_delay10, own). Low resistors put the
-high tap at 7.73 mV, so the loop's edges start from less overdrive than the bench's 10 mV. The earlier crossings did not print this
-figure, so it cannot be compared with the earlier core. The tester's figure is right for the tap it
-runs at (count_delay_sum holds it at 10.49 %), so the miss is in how well the tap stands for
-10 mV. It is listed in ``signoff/pending``. Over all crossings the high tap spans 7.73 mV
-(ss_cold_rc_low) to 12.37 mV (ss_1v98_hot), and a part whose offset lies between the tap and
-the specification's 10 mV reads a dead loop there, as the test intends for an offset above its
-overdrive.
+step bench's rise plus fall, against 15 % for both. One own row is missed: at ss_cold_rc_low the
+tester's delay at the taps reads 15.04 % over the rise plus fall of the 10 mV bench (1 kOhm on
+each input, symmetric drive), against 15 % (tester_vs_delay10, own). Low resistors put the high
+tap at 7.73 mV, so the loop's edges start from less overdrive than the bench's 10 mV. The
+earlier crossings did not print this figure, so it cannot be compared with the earlier core. The
+tester's figure is right for the tap it runs at (count_delay_sum holds it at 10.49 %), so the
+miss is in how well the tap stands for 10 mV. It is listed in ``signoff/pending``. Over all
+crossings the high tap spans 7.73 mV (ss_cold_rc_low) to 12.37 mV (ss_1v98_hot), and a part
+whose offset lies between the tap and the specification's 10 mV reads a dead loop there, as the
+test intends for an offset above its overdrive.
 
 Test sequence on the extracted macro
 ------------------------------------

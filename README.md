@@ -331,8 +331,8 @@ We call this the delay at the taps. The loop starts each edge from the opposite 
 rise plus fall of the 10 mV bench (1 kOhm on each input, symmetric drive) is printed at every
 corner (tap_delay_ratio, in the datasheet). Own rows hold the figure to 15% of the step
 bench's rise plus fall between the taps (count_delay_sum), its resolution to 5%
-(tester_resolution) and the figure to 15% of the rise plus fall of the 10 mV bench (1 kOhm on
-each input, symmetric drive; tester_vs_delay10), all from the words decoded from `sdo`.
+(tester_resolution) and the figure to 15% of the 10 mV bench's rise plus fall (1 kOhm on each
+input, symmetric drive; tester_vs_delay10), all from the words decoded from `sdo`.
 
 ## Repository
 

@@ -50,7 +50,7 @@ The comparator is a two-stage open-loop design with no compensation:
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | analog and test-logic supply |
 | vss | supply | 0 V | ground, also the power ground that the inputs are sensed against |
-| inp | analog in | -0.1 to +0.1 V | switch node, through the converter's blanking switch, through at most 1 kOhm |
+| inp | analog in | -0.1 to +0.1 V | switch node, through at most 1 kOhm (the converter's blanking switch) |
 | inn | analog in | -0.1 to +0.1 V | power-ground reference, through at most 1 kOhm |
 | iref | analog in | 10 uA sunk | bias reference |
 | out | digital out | rail to rail | high when inp > inn, drives 50 fF |
